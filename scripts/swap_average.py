@@ -79,8 +79,11 @@ def read_gain_data(path):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path} not found")
-    with open(path, encoding="ascii", errors="replace") as stream:
-        text = stream.read()
+    try:
+        with open(path, encoding="ascii", errors="replace") as stream:
+            text = stream.read()
+    except OSError as error:
+        raise MeasurementError(f"{path} cannot be read: {error.strerror}") from None
     numbered = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
     numbered = [(number, fields) for number, fields in numbered if fields]
     if not numbered:
@@ -134,7 +137,7 @@ def read_gain_data(path):
 
 
 def find_edges(time, swap):
-    """Return the times at which swap crosses the midpoint of its two levels."""
+    """Return the midpoint crossing times of the swap phase and its two levels."""
     low = swap.min()
     high = swap.max()
     if high - low < MIN_SWING_V:
@@ -195,24 +198,28 @@ def measure(record, periods=8, tolerance=HALF_PERIOD_TOLERANCE):
     # Average both currents
     iin_avg = window_mean(record.time, record.iin, start, end)
     iout_avg = window_mean(record.time, record.iout, start, end)
-    if not abs(iin_avg) >= MIN_INPUT_CURRENT_A:
+    if abs(iin_avg) < MIN_INPUT_CURRENT_A:
         raise MeasurementError(
             f"mean input current {record.names[2]} is {iin_avg:.3g} A, "
             f"below {MIN_INPUT_CURRENT_A:.0e} A, so the gain is undefined")
     return Measurement(periods, start, end, halves, iin_avg, iout_avg)
 
 
-def resolve_path(file, directory):
+def run_folder(directory):
     if directory is None:
-        directory = os.environ.get("SIGNOFF_DIR") or "."
-    return os.path.join(directory, file or "gain.dat")
+        return os.environ.get("SIGNOFF_DIR") or "."
+    return directory
+
+
+def resolve_path(file, directory):
+    return os.path.join(run_folder(directory), file or "gain.dat")
 
 
 def build_parser(description):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--periods", type=int, default=8,
                         help="whole swap periods to average, ending at the last edge (default 8)")
-    parser.add_argument("--dir", dest="directory",
+    parser.add_argument("--dir", dest="directory", metavar="DIR",
                         help="run folder (default $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("file", nargs="?", metavar="FILE",
                         help="wrdata table, relative to the run folder (default gain.dat)")

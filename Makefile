@@ -1,0 +1,36 @@
+# Current conveyor build
+
+CELLS := bias ota follower mirror_n mirror_p swap_driver
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GAIN_RUNS := build/signoff/conveyor.sim.gain/spec/gain
+
+.PHONY: all netlists test pytest signoff gain clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem needs $HOME/.xschem, and runs started together need the in-memory undo store.
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+test: pytest signoff
+
+pytest: netlists
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# Main job: gain error at +-100 nA, typical corner, and a plot of one run
+gain: netlists
+	signoff sim signoff/conveyor.toml gain --corner tt --at vout=0.8
+	python3 scripts/plot_gain.py --out doc/gain_tt.png $(GAIN_RUNS)/*iin=1e-07*/gain.dat
+
+clean:
+	rm -rf build spec

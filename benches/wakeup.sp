@@ -1,0 +1,25 @@
+Wake-up time to 1% of the final output
+.include fixture.spice
+.param request=50.5u
+
+xdut vdd 0 vref we out ibias bias_en connect swap conveyor_core
+
+* Power-up request at the best and worst clock phase
+* Clock edges fall on multiples of 50 us. The request comes just after an edge (50.5 us) or
+* just before one (99.5 us); the electrode is connected at the second edge, 150 us, and the
+* swap runs from 250 us.
+vbias_en bias_en_source 0 PWL(0 0 {request} 0 {request + 2n} {vdd})
+vconnect connect_source 0 PWL(0 0 150u 0 150.002u {vdd})
+vswap swap_source 0 PULSE(0 {vdd} 250u 2n 2n 49.998u 100u)
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(bias_en) v(swap) vsense_out#branch
+foreach request 50.5u 99.5u
+  alterparam request=$request
+  reset
+  tran 20n 551u 0 250n
+  wrdata wakeup_$request.dat v(bias_en) v(swap) i(vsense_out)
+end
+.endc

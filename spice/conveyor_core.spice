@@ -1,0 +1,34 @@
+* Conveyor core assembly
+
+.include ../build/netlist/bias.spice
+.include ../build/netlist/ota.spice
+.include ../build/netlist/follower.spice
+.include ../build/netlist/mirror_n.spice
+.include ../build/netlist/mirror_p.spice
+.include ../build/netlist/swap_driver.spice
+
+* Core with its loops brought out
+* ota_out and fol_gate close the main loop, regp/cascp and regn/cascn the mirrors' regulation
+* loops. Only the loop bench leaves them apart, to inject at the breaks.
+.subckt conveyor_core_open vdd vss vref we out ibias bias_en connect swap
++ ota_out fol_gate regp cascp regn cascn
+xbias vdd vss ibias bias_en vbn vbp vbnc vbpc bias
+xota vdd vss vref sense ota_out vbn vbp vbnc ota
+xfollower vdd vss vref fol_gate sense we dp dn connect follower
+xmirror_p vdd vss dp out vbn vbp pa pb regp cascp mirror_p
+xmirror_n vdd vss dn out vbn vbp na nb regn cascn mirror_n
+xswap vdd vss swap na nb pa pb swap_driver
+
+* Wire estimates between blocks
+cw_sense sense vss 15f
+cw_gate ota_out vss 10f
+cw_dp dp vss 15f
+cw_dn dn vss 15f
+cw_out out vss 20f
+cw_vbn vbn vss 30f
+cw_vbp vbp vdd 30f
+.ends
+
+.subckt conveyor_core vdd vss vref we out ibias bias_en connect swap
+xcore vdd vss vref we out ibias bias_en connect swap gate gate regp regp regn regn conveyor_core_open
+.ends
