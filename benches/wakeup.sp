@@ -20,6 +20,6 @@ foreach request 50.5u 99.5u
   alterparam request=$request
   reset
   tran 20n 551u 0 250n
-  wrdata wakeup_$request.dat v(bias_en) v(swap) i(vsense_out)
+  wrdata wakeup_{$request}.dat v(bias_en) v(swap) i(vsense_out)
 end
 .endc

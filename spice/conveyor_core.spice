@@ -13,7 +13,7 @@
 .subckt conveyor_core_open vdd vss vref we out ibias bias_en connect swap
 + ota_out fol_gate regp cascp regn cascn
 xbias vdd vss ibias bias_en vbn vbp vbnc vbpc bias
-xota vdd vss vref sense ota_out vbn vbp vbnc ota
+xota vdd vss vref sense ota_out vbp vbnc ota
 xfollower vdd vss vref fol_gate sense we dp dn connect follower
 xmirror_p vdd vss dp out vbn vbp pa pb regp cascp mirror_p
 xmirror_n vdd vss dn out vbn vbp na nb regn cascn mirror_n

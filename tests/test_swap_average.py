@@ -10,83 +10,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "swap_average.py"
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "tests"))
 
 import swap_average  # noqa: E402
+from ripple import (CURRENT, HALF, HEADER, RATIO, SETTLE, alternating, ripple,  # noqa: E402
+                    write_record)
 
-HALF = 50e-6
-EDGE = 2e-9
-SETTLE = 200e-6
-CURRENT = 100e-9
-RATIO = 1.05
-HEADER = "time v(swap) i(vsense_in) i(vsense_out)"
 FIGURES = ["error_pct", "gain", "iin_avg", "iout_avg", "periods", "window_us"]
 
 # The 2 ns current ramps at the window ends leave a residue below 1e-6, while a
 # factor of 2, a shifted window or a swapped sign moves the gain by 1e-3 or more.
 TIGHT = 1e-5
-
-
-def alternating(halves, high_first=True):
-    levels = [RATIO, 1.0 / RATIO] if high_first else [1.0 / RATIO, RATIO]
-    return [levels[k % 2] for k in range(halves)]
-
-
-def ripple(gains, durations=None, current=CURRENT, settle=SETTLE, settle_gain=0.5,
-           vdd=1.8, swap_first_high=True, glitch=5.0, tail=0.4, spacing="uniform", seed=1):
-    """Return (time, swap, iin, iout) of a piecewise-linear conveyor record.
-
-    The output current follows gains[k] * current in half period k, which starts at
-    swap edge k. Each edge carries a glitch of two opposite triangles with zero net
-    charge, and every corner is a sample point, so the trapezoidal rule is exact.
-    """
-    durations = [HALF] * len(gains) if durations is None else durations
-    edges = settle + np.concatenate(([0.0], np.cumsum(durations)))
-    end = edges[-1] + tail * HALF
-    lobe = 20e-9
-
-    # Place corners
-    levels = [settle_gain] + list(gains) + [gains[-2]]
-    high = [not swap_first_high] + [swap_first_high == (k % 2 == 0) for k in range(len(gains) + 1)]
-    corners = [(0.0, high[0], levels[0], 0.0)]
-    for k, edge in enumerate(edges):
-        corners.append((edge - EDGE / 2, high[k], levels[k], 0.0))
-        corners.append((edge + EDGE / 2, high[k + 1], levels[k + 1], 0.0))
-        for step, bump in zip(range(1, 5), (1.0, 0.0, -1.0, 0.0)):
-            corners.append((edge + EDGE / 2 + step * lobe, high[k + 1], levels[k + 1], bump))
-    corners.append((end, high[-1], levels[-1], 0.0))
-    corner_time = np.array([c[0] for c in corners])
-    corner_swap = np.array([vdd if c[1] else 0.0 for c in corners])
-    corner_gain = np.array([c[2] for c in corners])
-    corner_glitch = np.array([c[3] for c in corners])
-
-    # Sample between corners
-    if spacing == "uniform":
-        grid = np.arange(0.0, end - 1e-9, 0.5e-6)
-    else:
-        rng = np.random.default_rng(seed)
-        steps = rng.uniform(0.05e-6, 4e-6, size=int(end / 1e-6))
-        grid = np.cumsum(steps)
-        grid = grid[grid < end - 1e-9]
-        in_high = np.interp(grid, corner_time, corner_swap) > vdd / 2
-        dense = np.linspace(0.0, end - 1e-9, int(end / 20e-9))
-        dense = dense[np.interp(dense, corner_time, corner_swap) > vdd / 2]
-        grid = np.concatenate((grid[~in_high], dense))
-    time = np.union1d(corner_time, grid)
-
-    swap = np.interp(time, corner_time, corner_swap)
-    gain = np.interp(time, corner_time, corner_gain)
-    glitch_shape = np.interp(time, corner_time, corner_glitch)
-    iin = current * (1.0 + 0.1 * glitch * glitch_shape)
-    iout = current * (gain + glitch * glitch_shape)
-    return time, swap, iin, iout
-
-
-def write_record(path, columns):
-    rows = np.column_stack(columns)
-    lines = [HEADER] + [" ".join(f"{value: .15e}" for value in row) for row in rows]
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 def record_of(columns):
@@ -306,3 +242,40 @@ def test_plot_is_small(tmp_path, monkeypatch):
     image = tmp_path / "gain.png"
     assert image.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert image.stat().st_size < 60_000
+
+
+# Committed cases
+
+@pytest.mark.parametrize("name, current", [("gain_ripple_pos.dat", CURRENT),
+                                           ("gain_ripple_neg.dat", -CURRENT),
+                                           ("gain_ripple_low_first.dat", CURRENT)],
+                         ids=["positive", "negative", "low first"])
+def test_committed_ripple(name, current, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, out, err = run_main(capsys, "--dir", CASES, name)
+    assert code == 0, err
+    assert [line.split(" = ")[0] for line in out.splitlines()] == FIGURES
+    figures = parse_figures(out)
+    assert figures["gain"] == pytest.approx((RATIO + 1 / RATIO) / 2, rel=TIGHT)
+    assert figures["error_pct"] == pytest.approx(0.1190476, abs=100 * TIGHT)
+    assert figures["iin_avg"] == pytest.approx(current, rel=1e-6)
+    assert figures["window_us"] == pytest.approx(800.0, abs=1e-4)
+
+    result = swap_average.measure(swap_average.read_gain_data(str(CASES / name)))
+    assert result.start == pytest.approx(SETTLE, abs=1e-11)
+
+
+COMMITTED_FAILURES = {
+    "gain_truncated.dat": "record truncated: 11 swap edges found, 17 needed",
+    "gain_garbled.dat": "is not a number",
+    "gain_missing_column.dat": "header names 3 columns",
+    "gain_empty.dat": "is empty",
+}
+
+
+@pytest.mark.parametrize("name", COMMITTED_FAILURES)
+def test_committed_failure(name, capsys):
+    code, out, err = run_main(capsys, "--dir", CASES, name)
+    assert code != 0
+    assert out == ""
+    assert COMMITTED_FAILURES[name] in err
