@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l21 lab=vbnc}
 C {lab_pin.sym} -20 260 0 0 {name=l22 lab=vbnc}
 C {lab_pin.sym} 20 290 0 1 {name=l23 lab=ncmid}
 C {lab_pin.sym} 20 260 0 1 {name=l24 lab=vss}
-T {weak diode stack, vbnc 0.24 V over vbn at every corner} 40 300 0 0 0.2 0.2 {}
+T {weak diode stack, vbnc 0.23 to 0.25 V over vbn at the corners} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 260 0 0 {name=Mvbnc2 L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l25 lab=ncmid}
 C {lab_pin.sym} 280 260 0 0 {name=l26 lab=vbnc}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 920 230 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 880 260 0 0 {name=l34 lab=vbpc}
 C {lab_pin.sym} 920 290 0 1 {name=l35 lab=pcmid}
 C {lab_pin.sym} 920 260 0 1 {name=l36 lab=vdd}
-T {weak diode stack, vbpc 0.24 V under vbp at every corner} 940 300 0 0 0.2 0.2 {}
+T {weak diode stack, vbpc 0.23 to 0.26 V under vbp at the corners} 940 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=Mvbpc2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l37 lab=pcmid}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=vbpc}

@@ -25,7 +25,7 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=sense}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=dn}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=sense}
-T {own n-well at sense; Vsg 0.52 V at 350 nA ss_cold, L=0.5 cuts ff_hot leakage tenfold} 340 40 0 0 0.2 0.2 {}
+T {own n-well at sense; Vsg 0.52 V at 350 nA ss_cold, L=0.5 cuts its ff_hot leakage eightfold} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=Riso L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=weside}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l20 lab=we}
 C {lab_pin.sym} -20 260 0 0 {name=l21 lab=hold_on}
 C {lab_pin.sym} 20 290 0 1 {name=l22 lab=vref}
 C {lab_pin.sym} 20 260 0 1 {name=l23 lab=vss}
-T {S_HOLD, 4 kOhm at ss_cold, 1.4 mV at 350 nA} 40 300 0 0 0.2 0.2 {}
+T {S_HOLD, 4.5 kOhm at ss_cold, 1.6 mV at 350 nA} 40 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 260 0 0 {name=Mholdp L=0.35 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 230 0 1 {name=l24 lab=vref}
 C {lab_pin.sym} 280 260 0 0 {name=l25 lab=hold_off}
@@ -71,7 +71,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 260 0 0 {name=Rpre L=300 model=res_hi
 C {lab_pin.sym} 1200 230 0 1 {name=l36 lab=premid}
 C {lab_pin.sym} 1200 290 0 1 {name=l37 lab=vref}
 C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=vss}
-T {300 kOhm keeps the pre-connect loop pole above crossover up to 5 mV OTA offset} 1240 300 0 0 0.2 0.2 {}
+T {300 kOhm keeps the pre-connect loop near 70 deg up to 5 mV OTA offset (1 MOhm gives 52 deg)} 1240 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mbuf1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l39 lab=connect_b}
 C {lab_pin.sym} -20 520 0 0 {name=l40 lab=connect}

@@ -5,6 +5,9 @@ Bias and follower block bench
 .param vdd=1.8
 .temp 27
 
+* gear integration, because trapezoidal ringing hides pA supply currents
+.option method=gear
+
 * supplies, one per current to be read
 Vdd vdd 0 {vdd}
 Vbiassup vddbias 0 {vdd}
@@ -91,9 +94,13 @@ let psource_drop = v(vdd) - v(pcascs)
 meas tran psource_vds avg psource_drop from=145u to=150u
 meas tran bias_cell_ua avg i(Vbiassup) from=145u to=150u
 meas tran ibias_na avg i(Vplatsup) from=145u to=150u
-meas tran pd_cell_na avg i(Vbiassup) from=15u to=19.9u
-meas tran pd_platform_na avg i(Vplatsup) from=15u to=19.9u
+meas tran pd_cell_pa avg i(Vbiassup) from=15u to=19.9u
+meas tran pd_platform_pa avg i(Vplatsup) from=15u to=19.9u
 meas tran pd_ibias_v find v(ibias) at=19.9u
+meas tran pd_vbn_v find v(vbn) at=19.9u
+meas tran pd_vbp_v find v(vbp) at=19.9u
+meas tran pd_vbnc_v find v(vbnc) at=19.9u
+meas tran pd_vbpc_v find v(vbpc) at=19.9u
 let vbnc_over_vbn = vbnc_v - vbn_v
 let vbp_over_vbpc = vbp_v - vbpc_v
 let nunit_na = nunit_na*1e9
@@ -103,12 +110,13 @@ let pcasc_na = pcasc_na*1e9
 let ibias_na = -ibias_na*1e9
 let bias_cell_ua = -bias_cell_ua*1e6
 let bias_total_ua = bias_cell_ua + ibias_na*1e-3
-let pd_cell_na = -pd_cell_na*1e9
-let pd_platform_na = -pd_platform_na*1e9
-let pd_total_na = pd_cell_na + pd_platform_na
+let pd_cell_pa = -pd_cell_pa*1e12
+let pd_platform_pa = -pd_platform_pa*1e12
+let pd_total_pa = pd_cell_pa + pd_platform_pa
 print vbn_v vbp_v vbnc_v vbpc_v vbnc_over_vbn vbp_over_vbpc
 print nunit_na punit_na ncasc_na pcasc_na nsink_vds psource_vds
-print ibias_na bias_cell_ua bias_total_ua pd_cell_na pd_platform_na pd_total_na pd_ibias_v
+print ibias_na bias_cell_ua bias_total_ua
+print pd_cell_pa pd_platform_pa pd_total_pa pd_ibias_v pd_vbn_v pd_vbp_v pd_vbnc_v pd_vbpc_v
 
 * settling to 1 mV after bias_en rises at 20 us
 let vbn_band = vbn_v - 1m
@@ -127,11 +135,11 @@ let bias_settle_us = larger(larger(vbn_settle_us, vbnc_settle_us), larger(vbp_se
 print vbn_settle_us vbnc_settle_us vbp_settle_us vbpc_settle_us bias_settle_us
 
 * follower logic leakage, connect low then high
-meas tran fol_static_low_na avg i(Vfolsup) from=3u to=4.9u
-meas tran fol_static_high_na avg i(Vfolsup) from=8u to=9.9u
-let fol_static_low_na = -fol_static_low_na*1e9
-let fol_static_high_na = -fol_static_high_na*1e9
-print fol_static_low_na fol_static_high_na
+meas tran fol_static_low_pa avg i(Vfolsup) from=3u to=4.9u
+meas tran fol_static_high_pa avg i(Vfolsup) from=8u to=9.9u
+let fol_static_low_pa = -fol_static_low_pa*1e12
+let fol_static_high_pa = -fol_static_high_pa*1e12
+print fol_static_low_pa fol_static_high_pa
 
 * switch order, counted from the last device of a switch that closes
 tran 1p 500n 0 5p
@@ -162,6 +170,7 @@ let riso_kohm = v(xon.weside, onsense)/i(Vonweamp)*1e-3
 let ron_we_kohm = v(onwe, xon.weside)/i(Vonweamp)*1e-3
 let ron_hold_kohm = 10m/i(Voffwe)*1e-3
 let rpre_kohm = 10m/i(Voffsense)*1e-3
+* Rs is 1 kOhm and Cdl 1 nF, so the sum in kOhm reads as tau in us
 let tau_us = riso_kohm + ron_we_kohm + 1
 print riso_kohm ron_we_kohm tau_us ron_hold_kohm rpre_kohm
 
