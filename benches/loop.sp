@@ -32,9 +32,9 @@ if vgate - 0.2 < vdd - vgate - 0.2
 end
 print vgate ota_swing_margin_mv
 
-* Main loop for each Rs, then before connection
-foreach state 100 1000 10000 preconnect
-  if $state eq preconnect
+* Main loop for each Rs, then before connection (state 0)
+foreach state 100 1000 10000 0
+  if $state = 0
     alterparam connected=0
     alterparam rs=1000
   else
@@ -66,7 +66,7 @@ foreach state 100 1000 10000 preconnect
     end
     let k = k + 1
   end
-  let peak_gain_db = db(max(mag))
+  let peak_gain_db = db(vecmax(mag))
   echo "loop case $state"
   print pm peak_gain_db
   let phase_margin_deg = pm

@@ -13,6 +13,6 @@ vswap swap_source 0 0
 save v(we)
 ac dec 10 1 100k
 let rejection = -db(v(we))
-let rejection_db = min(rejection)
+let rejection_db = vecmin(rejection)
 print rejection_db
 .endc

@@ -96,123 +96,267 @@ C {lab_pin.sym} 880 520 0 0 {name=l52 lab=connect_b}
 C {lab_pin.sym} 920 550 0 1 {name=l53 lab=early}
 C {lab_pin.sym} 920 520 0 1 {name=l54 lab=vdd}
 T {input squaring} 940 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=Mdel1n L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 1 {name=l55 lab=delay1}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 520 0 0 {name=Mdel1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 1 {name=l55 lab=delay1_sink}
 C {lab_pin.sym} 1180 520 0 0 {name=l56 lab=early}
 C {lab_pin.sym} 1220 550 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1220 520 0 1 {name=l58 lab=vss}
-T {delay chain, long L for ns steps} 1240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Mdel1p L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l59 lab=vdd}
-C {lab_pin.sym} -20 780 0 0 {name=l60 lab=early}
-C {lab_pin.sym} 20 810 0 1 {name=l61 lab=delay1}
-C {lab_pin.sym} 20 780 0 1 {name=l62 lab=vdd}
-T {delay chain} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=Mdel2n L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 750 0 1 {name=l63 lab=delay2}
-C {lab_pin.sym} 280 780 0 0 {name=l64 lab=delay1}
-C {lab_pin.sym} 320 810 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 320 780 0 1 {name=l66 lab=vss}
-T {delay chain} 340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=Mdel2p L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 750 0 1 {name=l67 lab=vdd}
+T {rise delay, switch} 1240 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 780 0 0 {name=Mdel1starve L=6 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 750 0 1 {name=l59 lab=delay1}
+C {lab_pin.sym} -20 780 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 20 810 0 1 {name=l61 lab=delay1_sink}
+C {lab_pin.sym} 20 780 0 1 {name=l62 lab=vss}
+T {9 uA at tt, with Mdel1cap delays late rising by 44 ns, so S_HOLD opens at least 13 ns after S_WE is fully closed} 40 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 780 0 0 {name=Mdel1p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 750 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 280 780 0 0 {name=l64 lab=early}
+C {lab_pin.sym} 320 810 0 1 {name=l65 lab=delay1}
+C {lab_pin.sym} 320 780 0 1 {name=l66 lab=vdd}
+T {delay1 rises at once} 340 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 780 0 0 {name=Mdel1cap L=11 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 750 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 580 780 0 0 {name=l68 lab=delay1}
-C {lab_pin.sym} 620 810 0 1 {name=l69 lab=delay2}
-C {lab_pin.sym} 620 780 0 1 {name=l70 lab=vdd}
-T {delay chain} 640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=Mdel3n L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 750 0 1 {name=l71 lab=delay3}
-C {lab_pin.sym} 880 780 0 0 {name=l72 lab=delay2}
+C {lab_pin.sym} 620 810 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 620 780 0 1 {name=l70 lab=vss}
+T {0.37 pF gate load, tracks the switch gate ramps} 640 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 780 0 0 {name=Mdel2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 750 0 1 {name=l71 lab=delay2}
+C {lab_pin.sym} 880 780 0 0 {name=l72 lab=delay1}
 C {lab_pin.sym} 920 810 0 1 {name=l73 lab=vss}
 C {lab_pin.sym} 920 780 0 1 {name=l74 lab=vss}
-T {delay chain} 940 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=Mdel3p L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {squaring} 940 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=Mdel2p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 750 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 1180 780 0 0 {name=l76 lab=delay2}
-C {lab_pin.sym} 1220 810 0 1 {name=l77 lab=delay3}
+C {lab_pin.sym} 1180 780 0 0 {name=l76 lab=delay1}
+C {lab_pin.sym} 1220 810 0 1 {name=l77 lab=delay2}
 C {lab_pin.sym} 1220 780 0 1 {name=l78 lab=vdd}
-T {delay chain} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mdel4n L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l79 lab=late}
-C {lab_pin.sym} -20 1040 0 0 {name=l80 lab=delay3}
+T {squaring} 1240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mdel3n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l79 lab=delay3}
+C {lab_pin.sym} -20 1040 0 0 {name=l80 lab=delay2}
 C {lab_pin.sym} 20 1070 0 1 {name=l81 lab=vss}
 C {lab_pin.sym} 20 1040 0 1 {name=l82 lab=vss}
-T {delay chain} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=Mdel4p L=1 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {delay3 falls at once} 40 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=Mdel3p L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1010 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 280 1040 0 0 {name=l84 lab=delay3}
-C {lab_pin.sym} 320 1070 0 1 {name=l85 lab=late}
+C {lab_pin.sym} 280 1040 0 0 {name=l84 lab=delay2}
+C {lab_pin.sym} 320 1070 0 1 {name=l85 lab=delay3_source}
 C {lab_pin.sym} 320 1040 0 1 {name=l86 lab=vdd}
-T {delay chain} 340 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=Mnor1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1010 0 1 {name=l87 lab=we_off}
-C {lab_pin.sym} 580 1040 0 0 {name=l88 lab=early}
-C {lab_pin.sym} 620 1070 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 620 1040 0 1 {name=l90 lab=vss}
-T {NOR, S_WE closed while either input is high} 640 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=Mnor2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1010 0 1 {name=l91 lab=we_off}
-C {lab_pin.sym} 880 1040 0 0 {name=l92 lab=late}
-C {lab_pin.sym} 920 1070 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 920 1040 0 1 {name=l94 lab=vss}
-T {NOR} 940 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=Mnor1p L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l95 lab=vdd}
-C {lab_pin.sym} 1180 1040 0 0 {name=l96 lab=early}
-C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=normid}
-C {lab_pin.sym} 1220 1040 0 1 {name=l98 lab=vdd}
-T {NOR, series pair doubled} 1240 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mnor2p L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l99 lab=normid}
-C {lab_pin.sym} -20 1300 0 0 {name=l100 lab=late}
-C {lab_pin.sym} 20 1330 0 1 {name=l101 lab=we_off}
+T {fall delay, switch} 340 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=Mdel3starve L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 1 {name=l87 lab=delay3_source}
+C {lab_pin.sym} 580 1040 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 620 1070 0 1 {name=l89 lab=delay3}
+C {lab_pin.sym} 620 1040 0 1 {name=l90 lab=vdd}
+T {7.5 uA at tt, with Mdel3cap delays late falling by 25 ns, so S_WE opens at least 10 ns after S_HOLD is fully closed} 640 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1040 0 0 {name=Mdel3cap L=5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1010 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 880 1040 0 0 {name=l92 lab=delay3}
+C {lab_pin.sym} 920 1070 0 1 {name=l93 lab=vdd}
+C {lab_pin.sym} 920 1040 0 1 {name=l94 lab=vdd}
+T {0.17 pF gate load} 940 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=Mdel4n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l95 lab=late}
+C {lab_pin.sym} 1180 1040 0 0 {name=l96 lab=delay3}
+C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 1220 1040 0 1 {name=l98 lab=vss}
+T {squaring} 1240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mdel4p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=l100 lab=delay3}
+C {lab_pin.sym} 20 1330 0 1 {name=l101 lab=late}
 C {lab_pin.sym} 20 1300 0 1 {name=l102 lab=vdd}
-T {NOR} 40 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mwedrvn L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1270 0 1 {name=l103 lab=we_on}
-C {lab_pin.sym} 280 1300 0 0 {name=l104 lab=we_off}
+T {squaring} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Mnor1n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l103 lab=we_open}
+C {lab_pin.sym} 280 1300 0 0 {name=l104 lab=early}
 C {lab_pin.sym} 320 1330 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 320 1300 0 1 {name=l106 lab=vss}
-T {S_WE n gate driver} 340 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=Mwedrvp L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1270 0 1 {name=l107 lab=vdd}
-C {lab_pin.sym} 580 1300 0 0 {name=l108 lab=we_off}
-C {lab_pin.sym} 620 1330 0 1 {name=l109 lab=we_on}
-C {lab_pin.sym} 620 1300 0 1 {name=l110 lab=vdd}
-T {S_WE n gate driver} 640 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1300 0 0 {name=Mnand1n L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1270 0 1 {name=l111 lab=hold_on}
+T {NOR, S_WE closed while either input is high} 340 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1300 0 0 {name=Mnor2n L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l107 lab=we_open}
+C {lab_pin.sym} 580 1300 0 0 {name=l108 lab=late}
+C {lab_pin.sym} 620 1330 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 620 1300 0 1 {name=l110 lab=vss}
+T {NOR} 640 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=Mnor1p L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=l111 lab=vdd}
 C {lab_pin.sym} 880 1300 0 0 {name=l112 lab=early}
-C {lab_pin.sym} 920 1330 0 1 {name=l113 lab=nandmid}
-C {lab_pin.sym} 920 1300 0 1 {name=l114 lab=vss}
-T {NAND, S_HOLD and S_PRE closed unless both inputs are high} 940 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1300 0 0 {name=Mnand2n L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1270 0 1 {name=l115 lab=nandmid}
+C {lab_pin.sym} 920 1330 0 1 {name=l113 lab=normid}
+C {lab_pin.sym} 920 1300 0 1 {name=l114 lab=vdd}
+T {NOR, series pair doubled} 940 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1300 0 0 {name=Mnor2p L=0.35 W=1.68 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.172619 nrs=0.172619 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1270 0 1 {name=l115 lab=normid}
 C {lab_pin.sym} 1180 1300 0 0 {name=l116 lab=late}
-C {lab_pin.sym} 1220 1330 0 1 {name=l117 lab=vss}
-C {lab_pin.sym} 1220 1300 0 1 {name=l118 lab=vss}
-T {NAND, series pair doubled} 1240 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=Mnand1p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l119 lab=vdd}
-C {lab_pin.sym} -20 1560 0 0 {name=l120 lab=early}
-C {lab_pin.sym} 20 1590 0 1 {name=l121 lab=hold_on}
-C {lab_pin.sym} 20 1560 0 1 {name=l122 lab=vdd}
-T {NAND} 40 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=Mnand2p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1330 0 1 {name=l117 lab=we_open}
+C {lab_pin.sym} 1220 1300 0 1 {name=l118 lab=vdd}
+T {NOR} 1240 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1560 0 0 {name=Mweinvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l119 lab=we_close}
+C {lab_pin.sym} -20 1560 0 0 {name=l120 lab=we_open}
+C {lab_pin.sym} 20 1590 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l122 lab=vss}
+T {complement, so both S_WE gates ramp together} 40 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1560 0 0 {name=Mweinvp L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1530 0 1 {name=l123 lab=vdd}
-C {lab_pin.sym} 280 1560 0 0 {name=l124 lab=late}
-C {lab_pin.sym} 320 1590 0 1 {name=l125 lab=hold_on}
+C {lab_pin.sym} 280 1560 0 0 {name=l124 lab=we_open}
+C {lab_pin.sym} 320 1590 0 1 {name=l125 lab=we_close}
 C {lab_pin.sym} 320 1560 0 1 {name=l126 lab=vdd}
-T {NAND} 340 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=Mholddrvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1530 0 1 {name=l127 lab=hold_off}
-C {lab_pin.sym} 580 1560 0 0 {name=l128 lab=hold_on}
+T {complement} 340 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1560 0 0 {name=Mweondrvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l127 lab=we_on_sink}
+C {lab_pin.sym} 580 1560 0 0 {name=l128 lab=we_open}
 C {lab_pin.sym} 620 1590 0 1 {name=l129 lab=vss}
 C {lab_pin.sym} 620 1560 0 1 {name=l130 lab=vss}
-T {S_HOLD and S_PRE p gate driver} 640 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1560 0 0 {name=Mholddrvp L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1530 0 1 {name=l131 lab=vdd}
-C {lab_pin.sym} 880 1560 0 0 {name=l132 lab=hold_on}
-C {lab_pin.sym} 920 1590 0 1 {name=l133 lab=hold_off}
-C {lab_pin.sym} 920 1560 0 1 {name=l134 lab=vdd}
-T {S_HOLD and S_PRE p gate driver} 940 1600 0 0 0.2 0.2 {}
+T {S_WE n gate driver, switch} 640 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1560 0 0 {name=Mweonstarven L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 1 {name=l131 lab=we_on}
+C {lab_pin.sym} 880 1560 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 920 1590 0 1 {name=l133 lab=we_on_sink}
+C {lab_pin.sym} 920 1560 0 1 {name=l134 lab=vss}
+T {17 uA at tt into 0.15 pF, 0.1 V/ns. Placed at the output, with L=3 its channel charge kicks we_on by only 20 mV} 940 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1560 0 0 {name=Mweondrvp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1530 0 1 {name=l135 lab=vdd}
+C {lab_pin.sym} 1180 1560 0 0 {name=l136 lab=we_open}
+C {lab_pin.sym} 1220 1590 0 1 {name=l137 lab=we_on_source}
+C {lab_pin.sym} 1220 1560 0 1 {name=l138 lab=vdd}
+T {S_WE n gate driver, switch} 1240 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1820 0 0 {name=Mweonstarvep L=0.75 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l139 lab=we_on_source}
+C {lab_pin.sym} -20 1820 0 0 {name=l140 lab=vss}
+C {lab_pin.sym} 20 1850 0 1 {name=l141 lab=we_on}
+C {lab_pin.sym} 20 1820 0 1 {name=l142 lab=vdd}
+T {15 uA at tt, 0.1 V/ns} 40 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1820 0 0 {name=Mweoncap L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 280 1820 0 0 {name=l144 lab=we_on}
+C {lab_pin.sym} 320 1850 0 1 {name=l145 lab=vss}
+C {lab_pin.sym} 320 1820 0 1 {name=l146 lab=vss}
+T {0.13 pF, slows we_on to 20 ns edges, so the S_WE gate charge reaches we as well under 1 uA} 340 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1820 0 0 {name=Mweoffdrvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1790 0 1 {name=l147 lab=we_off_sink}
+C {lab_pin.sym} 580 1820 0 0 {name=l148 lab=we_close}
+C {lab_pin.sym} 620 1850 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 620 1820 0 1 {name=l150 lab=vss}
+T {S_WE p gate driver, switch} 640 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=Mweoffstarven L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1790 0 1 {name=l151 lab=we_off}
+C {lab_pin.sym} 880 1820 0 0 {name=l152 lab=vdd}
+C {lab_pin.sym} 920 1850 0 1 {name=l153 lab=we_off_sink}
+C {lab_pin.sym} 920 1820 0 1 {name=l154 lab=vss}
+T {17 uA at tt into 0.16 pF, 0.1 V/ns} 940 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1820 0 0 {name=Mweoffdrvp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1790 0 1 {name=l155 lab=vdd}
+C {lab_pin.sym} 1180 1820 0 0 {name=l156 lab=we_close}
+C {lab_pin.sym} 1220 1850 0 1 {name=l157 lab=we_off_source}
+C {lab_pin.sym} 1220 1820 0 1 {name=l158 lab=vdd}
+T {S_WE p gate driver, switch} 1240 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2080 0 0 {name=Mweoffstarvep L=0.75 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 1 {name=l159 lab=we_off_source}
+C {lab_pin.sym} -20 2080 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 20 2110 0 1 {name=l161 lab=we_off}
+C {lab_pin.sym} 20 2080 0 1 {name=l162 lab=vdd}
+T {15 uA at tt, 0.1 V/ns; short L keeps its channel kick on we_off small} 40 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2080 0 0 {name=Mweoffcap L=4 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2050 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 280 2080 0 0 {name=l164 lab=we_off}
+C {lab_pin.sym} 320 2110 0 1 {name=l165 lab=vdd}
+C {lab_pin.sym} 320 2080 0 1 {name=l166 lab=vdd}
+T {0.13 pF, inverted while the S_WE pfet conducts} 340 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2080 0 0 {name=Mnand1n L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2050 0 1 {name=l167 lab=hold_close}
+C {lab_pin.sym} 580 2080 0 0 {name=l168 lab=early}
+C {lab_pin.sym} 620 2110 0 1 {name=l169 lab=nandmid}
+C {lab_pin.sym} 620 2080 0 1 {name=l170 lab=vss}
+T {NAND, S_HOLD and S_PRE closed unless both inputs are high} 640 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2080 0 0 {name=Mnand2n L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2050 0 1 {name=l171 lab=nandmid}
+C {lab_pin.sym} 880 2080 0 0 {name=l172 lab=late}
+C {lab_pin.sym} 920 2110 0 1 {name=l173 lab=vss}
+C {lab_pin.sym} 920 2080 0 1 {name=l174 lab=vss}
+T {NAND, series pair doubled} 940 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2080 0 0 {name=Mnand1p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2050 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 1180 2080 0 0 {name=l176 lab=early}
+C {lab_pin.sym} 1220 2110 0 1 {name=l177 lab=hold_close}
+C {lab_pin.sym} 1220 2080 0 1 {name=l178 lab=vdd}
+T {NAND} 1240 2120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=Mnand2p L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2310 0 1 {name=l179 lab=vdd}
+C {lab_pin.sym} -20 2340 0 0 {name=l180 lab=late}
+C {lab_pin.sym} 20 2370 0 1 {name=l181 lab=hold_close}
+C {lab_pin.sym} 20 2340 0 1 {name=l182 lab=vdd}
+T {NAND} 40 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2340 0 0 {name=Mholdinvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2310 0 1 {name=l183 lab=hold_open}
+C {lab_pin.sym} 280 2340 0 0 {name=l184 lab=hold_close}
+C {lab_pin.sym} 320 2370 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 320 2340 0 1 {name=l186 lab=vss}
+T {complement, so both S_HOLD gates ramp together} 340 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2340 0 0 {name=Mholdinvp L=0.35 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2310 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 580 2340 0 0 {name=l188 lab=hold_close}
+C {lab_pin.sym} 620 2370 0 1 {name=l189 lab=hold_open}
+C {lab_pin.sym} 620 2340 0 1 {name=l190 lab=vdd}
+T {complement} 640 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2340 0 0 {name=Mholdondrvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2310 0 1 {name=l191 lab=hold_on_sink}
+C {lab_pin.sym} 880 2340 0 0 {name=l192 lab=hold_open}
+C {lab_pin.sym} 920 2370 0 1 {name=l193 lab=vss}
+C {lab_pin.sym} 920 2340 0 1 {name=l194 lab=vss}
+T {S_HOLD and S_PRE n gate driver, switch} 940 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2340 0 0 {name=Mholdonstarven L=1.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2310 0 1 {name=l195 lab=hold_on}
+C {lab_pin.sym} 1180 2340 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 1220 2370 0 1 {name=l197 lab=hold_on_sink}
+C {lab_pin.sym} 1220 2340 0 1 {name=l198 lab=vss}
+T {34 uA at tt into 80 fF, 0.4 V/ns for the smaller S_HOLD; L=1.5 keeps its channel kick small} 1240 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2600 0 0 {name=Mholdondrvp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2570 0 1 {name=l199 lab=vdd}
+C {lab_pin.sym} -20 2600 0 0 {name=l200 lab=hold_open}
+C {lab_pin.sym} 20 2630 0 1 {name=l201 lab=hold_on_source}
+C {lab_pin.sym} 20 2600 0 1 {name=l202 lab=vdd}
+T {S_HOLD and S_PRE n gate driver, switch} 40 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2600 0 0 {name=Mholdonstarvep L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2570 0 1 {name=l203 lab=hold_on_source}
+C {lab_pin.sym} 280 2600 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 320 2630 0 1 {name=l205 lab=hold_on}
+C {lab_pin.sym} 320 2600 0 1 {name=l206 lab=vdd}
+T {22 uA at tt, 0.3 V/ns} 340 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2600 0 0 {name=Mholdoncap L=3 W=3 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0966667 nrs=0.0966667 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2570 0 1 {name=l207 lab=vss}
+C {lab_pin.sym} 580 2600 0 0 {name=l208 lab=hold_on}
+C {lab_pin.sym} 620 2630 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 620 2600 0 1 {name=l210 lab=vss}
+T {75 fF, sets the hold_on edges (10 ns)} 640 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2600 0 0 {name=Mholdoffdrvn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2570 0 1 {name=l211 lab=hold_off_sink}
+C {lab_pin.sym} 880 2600 0 0 {name=l212 lab=hold_close}
+C {lab_pin.sym} 920 2630 0 1 {name=l213 lab=vss}
+C {lab_pin.sym} 920 2600 0 1 {name=l214 lab=vss}
+T {S_HOLD and S_PRE p gate driver, switch} 940 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 2600 0 0 {name=Mholdoffstarven L=3 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 1 {name=l215 lab=hold_off}
+C {lab_pin.sym} 1180 2600 0 0 {name=l216 lab=vdd}
+C {lab_pin.sym} 1220 2630 0 1 {name=l217 lab=hold_off_sink}
+C {lab_pin.sym} 1220 2600 0 1 {name=l218 lab=vss}
+T {17 uA at tt into 50 fF, 0.3 V/ns} 1240 2640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=Mholdoffdrvp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2830 0 1 {name=l219 lab=vdd}
+C {lab_pin.sym} -20 2860 0 0 {name=l220 lab=hold_close}
+C {lab_pin.sym} 20 2890 0 1 {name=l221 lab=hold_off_source}
+C {lab_pin.sym} 20 2860 0 1 {name=l222 lab=vdd}
+T {S_HOLD and S_PRE p gate driver, switch} 40 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2860 0 0 {name=Mholdoffstarvep L=0.75 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2830 0 1 {name=l223 lab=hold_off_source}
+C {lab_pin.sym} 280 2860 0 0 {name=l224 lab=vss}
+C {lab_pin.sym} 320 2890 0 1 {name=l225 lab=hold_off}
+C {lab_pin.sym} 320 2860 0 1 {name=l226 lab=vdd}
+T {15 uA at tt, 0.3 V/ns} 340 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2860 0 0 {name=Mholdoffcap L=2 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2830 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 580 2860 0 0 {name=l228 lab=hold_off}
+C {lab_pin.sym} 620 2890 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 620 2860 0 1 {name=l230 lab=vdd}
+T {33 fF, inverted while the S_HOLD pfet conducts} 640 2900 0 0 0.2 0.2 {}

@@ -164,6 +164,32 @@ let we_close_delay_ns = (we_closed - connect_rise)*1e9
 let hold_close_delay_ns = (hold_closed - connect_fall)*1e9
 print we_close_delay_ns overlap_rise_ns hold_close_delay_ns overlap_fall_ns
 
+* full-swing order, 90 % closed against 10 % opened
+let low = 0.1*v(vdd)[0]
+let high = 0.9*v(vdd)[0]
+meas tran wen_on_full when v(xedge.we_on)=$&high rise=1
+meas tran wep_on_full when v(xedge.we_off)=$&low fall=1
+meas tran holdn_off_start when v(xedge.hold_on)=$&high fall=1
+meas tran holdp_off_start when v(xedge.hold_off)=$&low rise=1
+meas tran holdn_on_full when v(xedge.hold_on)=$&high rise=1
+meas tran holdp_on_full when v(xedge.hold_off)=$&low fall=1
+meas tran wen_off_start when v(xedge.we_on)=$&high fall=1
+meas tran wep_off_start when v(xedge.we_off)=$&low rise=1
+meas tran wen_off_full when v(xedge.we_on)=$&low fall=1
+meas tran wep_off_full when v(xedge.we_off)=$&high rise=1
+let margin_rise_ns = (smaller(holdn_off_start, holdp_off_start) - larger(wen_on_full, wep_on_full))*1e9
+let margin_fall_ns = (smaller(wen_off_start, wep_off_start) - larger(holdn_on_full, holdp_on_full))*1e9
+* S_WE must be fully open well before the bias is switched off, 100 ns after connect falls
+let we_open_delay_ns = (larger(wen_off_full, wep_off_full) - connect_fall)*1e9
+print margin_rise_ns margin_fall_ns we_open_delay_ns
+
+* electrode excursion at the switch edges
+meas tran edge_highest max v(edgewe) from=90n to=500n
+meas tran edge_lowest min v(edgewe) from=90n to=500n
+let edge_high_mv = (edge_highest - half)*1e3
+let edge_low_mv = (edge_lowest - half)*1e3
+print edge_high_mv edge_low_mv
+
 * switch resistances at mid-supply
 op
 let riso_kohm = v(xon.weside, onsense)/i(Vonweamp)*1e-3

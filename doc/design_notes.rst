@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each note is a design failure met on the way, with its cause and its fix.
+
+OTA flicker noise from the folding sinks
+----------------------------------------
+
+The first OTA (PMOS LVT pair of 15/10, folding sinks of nfet_01v8 at W = 7.5, L = 4, load
+mirror W = 1, L = 1) gave 200 pA rms through the 1 nF electrode from 1 Hz to 1 kHz in the
+OTA block bench. The noise summary showed the folding sinks' flicker noise ahead of
+everything, then the load mirror, while the input pair was 40 times lower. The sinks ran in
+weak inversion with a gm above the pair's. The fix makes the sinks nfet_01v8_lvt at
+W = 4, L = 20 from a local reference of the same length, widens the pair to 40/4 so that it
+runs in weak inversion, and lengthens the load to W = 4, L = 4. The OTA now gives about
+45 pA. Longer loads lower it further but raise A0 and lower the output pole, which the loop
+cannot afford, so the noise row stays open.
+
+OTA swing at the slow corner
+----------------------------
+
+With a load mirror of W = 2, L = 2 the OTA's gain fell to 26 dB with its output at 1.44 V
+at ss, 1.62 V, 0 C, where Mn's gate must go at 350 nA. The load devices left saturation.
+Wider load devices keep them in weak inversion, with a saturation voltage near 0.1 V.
+
+Bias lines and kit model limits
+-------------------------------
+
+The kit has no MOS model above L = 20 um ('could not find a valid modelname'), and its ss
+models stop on 'Pclm is not positive' at W = 0.42, L = 20. The bias cell stacks two devices
+where it needs a longer one and keeps W at 0.5 um or more at L = 20.
+
+One diode for each cascode line gave only 0.14 to 0.2 V above vbn at ss, too little to keep
+the sinks saturated. Both cascode lines use two-device stacks and sit 0.23 to 0.26 V from
+their current-source lines at every corner.
+
+Switches at mid-supply
+----------------------
+
+Standard-threshold switches at 0.81 V (ss, 1.62 V) were too weak: a W = 4 nfet gave
+21 kOhm and a W = 8 pfet 270 kOhm, against the Ron that tau allows. Every electrode switch
+is an LVT transmission gate.
+
+Leakage of short PMOS devices
+-----------------------------
+
+pfet_01v8 at L = 0.15 leaks 21 nA at ff, 70 C with vdd across it, which is the whole
+power-down budget. Logic PMOS devices use L = 0.35. Mp at L = 0.35 leaked about 110 nA at
+Vsg = 0 at ff, 70 C and now has L = 0.5.
+
+Loop gain by Tian's method
+--------------------------
+
+The loop bench first divided by the injected source's current, which is exactly zero at some
+frequencies, and ngspice stopped ('argument out of range for divide'). The loop gain is now
+written as one fraction of the two runs' voltages and currents,
+T = (vy iv - vx (1 + iv)) / (vx iv + vy (1 - iv)), which has no such division.
+
+ngspice control language
+------------------------
+
+ngspice's control language has no min or max of two values (vecmin and vecmax take a
+vector), compares no strings in if, and reads `$request.dat` as a variable named
+`request.dat`. The benches use vecmin and vecmax, a numeric code for the pre-connect state,
+and `{$request}`.
