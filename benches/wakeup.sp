@@ -19,7 +19,7 @@ save v(bias_en) v(swap) vsense_out#branch
 foreach request 50.5u 99.5u
   alterparam request=$request
   reset
-  tran 20n 551u 0 250n
+  tran 20n 549u 0 250n
   wrdata wakeup_{$request}.dat v(bias_en) v(swap) i(vsense_out)
 end
 .endc

@@ -12,6 +12,7 @@ C {ipin.sym} -200 120 0 0 {name=p4 lab=inn}
 C {opin.sym} -200 160 0 0 {name=p5 lab=out}
 C {ipin.sym} -200 200 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -200 240 0 0 {name=p7 lab=vbnc}
+C {ipin.sym} -200 280 0 0 {name=p8 lab=bias_en}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=Mtail L=4 W=20 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
@@ -82,3 +83,9 @@ C {capa.sym} 300 520 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 300 490 0 1 {name=l45 lab=out}
 C {lab_pin.sym} 300 550 0 1 {name=l46 lab=vss}
 T {wire estimate, output to follower gates} 340 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 520 0 0 {name=Mpd L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 490 0 1 {name=l47 lab=inp}
+C {lab_pin.sym} 580 520 0 0 {name=l48 lab=bias_en}
+C {lab_pin.sym} 620 550 0 1 {name=l49 lab=out}
+C {lab_pin.sym} 620 520 0 1 {name=l50 lab=vdd}
+T {power-down clamp: out to vref turns both followers off; LVT conducts at 0.81 V} 640 560 0 0 0.2 0.2 {}

@@ -13,10 +13,10 @@
 .subckt conveyor_core_open vdd vss vref we out ibias bias_en connect swap
 + ota_out fol_gate regp cascp regn cascn
 xbias vdd vss ibias bias_en vbn vbp vbnc vbpc bias
-xota vdd vss vref sense ota_out vbp vbnc ota
+xota vdd vss vref sense ota_out vbp vbnc bias_en ota
 xfollower vdd vss vref fol_gate sense we dp dn connect follower
-xmirror_p vdd vss dp out vbn vbp pa pb regp cascp mirror_p
-xmirror_n vdd vss dn out vbn vbp na nb regn cascn mirror_n
+xmirror_p vdd vss dp out vbn vbp pa pb regp cascp bias_en mirror_p
+xmirror_n vdd vss dn out vbn vbp na nb regn cascn bias_en mirror_n
 xswap vdd vss swap na nb pa pb swap_driver
 
 * Wire estimates between blocks

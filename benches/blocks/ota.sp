@@ -18,7 +18,7 @@ cfeedback filtered 0 1
 einn inn 0 vol='v(filtered) - vo + vdd/2'
 cload out 0 {cload}
 
-xota vdd 0 inp inn out vbp vbnc ota
+xota vdd 0 inp inn out vbp vbnc vdd ota
 
 .control
 set num_threads=1
