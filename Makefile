@@ -29,8 +29,8 @@ signoff: netlists
 
 # Main job: gain error at +-100 nA, typical corner, and a plot of one run
 gain: netlists
-	signoff sim signoff/conveyor.toml gain --corner tt --at vout=0.8
-	python3 scripts/plot_gain.py --out doc/gain_tt.png $(GAIN_RUNS)/*iin=1e-07*/gain.dat
+	signoff sim signoff/conveyor.toml gain --corner tt --samples 0 --at vout=0.8
+	python3 scripts/plot_gain.py --dir $(GAIN_RUNS)/tt_iin_1e-07_vout_0.8 --output $(CURDIR)/doc/gain_tt.png
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, and a second review
+of the plan followed. This table keeps every case that held, with its fix and the bench or
+test that covers it. A status names the run that measured it (see the list of runs in the
+README).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - DR1
+     - serious
+     - The swap gives the gains r and 1/r, whose average cosh(x) leaves a positive residue
+       x²/2. With 10 um² critical pairs and the NMOS matching constant used for the PMOS
+       pair, the worst of 10 samples at ss_cold reads +3.0 to +3.7 %.
+     - Critical pairs of 144 um² (pfet_01v8_lvt, 24/6) and 40 um² (nfet_01v8_lvt, 4/10), each
+       device its own instance, for sigma(x) of at most 4 % with the kit's own constants.
+     - gain_error, 10 samples, three corners, both signs, both output voltages.
+       STATUS_DR1
+   * - DR2
+     - serious
+     - An unloaded folded cascode gives 70 to 85 dB, which puts the output pole low and the
+       loop's margin near 3 nA at 20 to 38 degrees.
+     - The OTA's output load is an uncascoded PMOS mirror whose output resistance holds A0 at
+       51 to 59 dB and its pole at 2.5 to 6 kHz (OTA block bench, tt). This is set by the
+       load's length, not by a gm ratio as the plan asked, and it spreads over corners.
+     - loop_margin at 12 currents, three Rs values and the pre-connect state.
+       STATUS_DR2
+   * - DR3
+     - serious
+     - Wake-up at +-100 nA with the request just after a clock edge settles at 199 to 208 us,
+       and raw swap glitches keep the output outside 1 %.
+     - The electrode is connected at the second clock edge in one make-before-break step,
+       tau = (R_iso + Ron + Rs) Cdl is 13.0 us at ss_cold (follower block bench), and the
+       bench blanks 2 us after each swap edge.
+     - wakeup_time, both signs, both clock phases of the request. STATUS_DR3
+   * - DR4
+     - serious
+     - Five flops and a clock gate leak 12 to 23 nA at ff, 70 C, and steering ibias to vss
+       keeps the platform's 100 nA flowing.
+     - The bias cell opens the ibias path in power-down, so the pin rises to vdd and the
+       platform's PMOS source stops. The mirrors' inputs and the OTA output are clamped so
+       that nothing conducts. The bench counts the platform source and three x1 kit flops with
+       their gates, held in reset.
+     - pd_current at ff_hot, with the logic and analog shares. STATUS_DR4
+   * - DR5
+     - moderate
+     - Power-down requested with the clock stopped never completes if it waits for an edge.
+     - Power-down needs no clock. connect falls first, S_HOLD closes before S_WE opens, and
+       bias_en falls 100 ns later.
+     - we_excursion, whose bench stops the swap before power-down. STATUS_DR5
+   * - DR6
+     - moderate
+     - Reading the output current as the voltage on its 1 kOhm load adds 129 pA of the
+       load's own noise.
+     - The noise bench senses the output current with a zero-volt source and a current-
+       controlled source into a noiseless resistor, and the cell and load resistors are
+       noiseless.
+     - input_noise; the known-answer deck (R_iso alone, 1.48 pA) in the pytest suite.
+       STATUS_DR6
+   * - DR7
+     - moderate
+     - The OTA's flicker noise at the published design's pair area gives 17 to 24 pA through
+       2 pi f Cdl.
+     - A PMOS LVT input pair of 160 um² per device. The OTA block bench showed that the
+       folding sinks, not the pair, dominate, so they are nfet_01v8_lvt at L = 20.
+     - input_noise at three corners. STATUS_DR7
+   * - DR8
+     - moderate
+     - Mn's gate at 350 nA, ss_cold, needs about 1.43 V, above the OTA's reach.
+     - Mn is an LVT device with its body at its source, in an isolated p-well, and the OTA's
+       load is uncascoded so its output reaches vdd - 0.15 V.
+     - loop_margin at +-350 nA; the loop bench prints the OTA output's distance from its
+       swing limit. STATUS_DR8
+   * - DR9
+     - moderate
+     - With S_WE open and nothing loading sense, the OTA drifts to a rail before connection.
+     - S_PRE loads sense to vref through 300 kOhm until the connection.
+     - we_excursion at the wake-up edge; loop_margin in the pre-connect state. STATUS_DR9
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - SR1
+     - moderate
+     - The wait from the power-up request to the connection is 50 to 100 us with the clock
+       phase, and the benches tried only the longest.
+     - The wakeup and excursion benches run the request both just after a clock edge
+       (99.5 us wait) and just before one (50.5 us wait) and are judged on the worse.
+     - wakeup_time, we_excursion. STATUS_SR1
+   * - SR2
+     - moderate
+     - The power-down current is measured on a netlist without the buffers that the
+       OpenROAD flow may add to the sequencer.
+     - The sequencer is not built yet. Its benches must use the routed netlist, and its flow
+       must not buffer the clock or the ports of three flops.
+     - Listed as open until the sequencer exists.
+   * - SR3
+     - moderate
+     - S_PRE returns sense to vref, so the followers carry no current before connection and
+       the gate must cross the class-B gap once the cell's current arrives, which the
+       wake-up budget omits.
+     - The wakeup bench measures the whole wake-up, crossing included. OTA offsets of both
+       signs are not yet simulated in it.
+     - wakeup_time. STATUS_SR3
