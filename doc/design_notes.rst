@@ -63,3 +63,68 @@ ngspice's control language has no min or max of two values (vecmin and vecmax ta
 vector), compares no strings in if, and reads `$request.dat` as a variable named
 `request.dat`. The benches use vecmin and vecmax, a numeric code for the pre-connect state,
 and `{$request}`.
+
+Mirror input at the pair's gate
+-------------------------------
+
+A plain diode input puts the critical drains at Vgs, 0.45 to 0.6 V from the rail, which left
+no room for the output stack with out at 0.5 V (NMOS mirror) or 1.1 V at 1.62 V (PMOS
+mirror). An input cascode with a local bias now holds the critical drains about 0.2 V from
+the rail.
+
+Regulation amplifier at low current
+-----------------------------------
+
+With a fixed tail, the regulation amplifier missed its margin at 10 pA, where the pole at the
+output cascode's source falls to about 1.3 kHz. A tail slow enough for that also slewed too
+slowly at power-up. The tail is now a replica of the input current (I/10 for the NMOS mirror,
+I/20 for the PMOS mirror) plus a small floor.
+
+LVT cascodes at low current
+---------------------------
+
+LVT output cascodes passed tens of pA at Vgs near zero at ff, 70 C, so the regulation
+amplifier saturated and the copy at 10 pA was 23 to 38 % off. The cascodes are standard-Vt
+devices. The PMOS mirror's cascode gate then has to reach about 0.4 V, which a
+five-transistor NMOS-input amplifier cannot, so that mirror uses a symmetrical OTA.
+
+Convergence and narrow devices
+------------------------------
+
+The ss operating point failed with a singular matrix, traced to nfet_01v8 at W = 0.42 with L
+from 8 to 20 um inside the mirror. Those devices are 0.6 um wide. pfet_01v8 at W = 0.42,
+L = 4 gives 84 nA on vbp instead of a quarter of a P unit (narrow-width effect), so the
+mirrors' bias legs use whole units.
+
+Swap driver leakage
+-------------------
+
+At L = 0.15 the swap driver leaked 63 nA at ff, 70 C. Its devices are at L = 0.5 (0.04 nA).
+
+Charge of the electrode switches
+--------------------------------
+
+The excursion bench read +14.5 and -25.9 mV at the power-down edge at tt (-34.9 mV at ff,
+70 C). The switches' gates swung in under a nanosecond, and their gate charge flowed
+through Rs, 1 mV for each uA. Each switch gate now has its own slow driver (a starved stage
+and a MOS capacitor), so the S_WE gates take about 20 ns, both gates of a switch start
+together, and the make-before-break delays were lengthened to match. The excursion is now
+within 1.1 mV at every corner.
+
+Power-down current from floating nodes
+--------------------------------------
+
+The first whole-circuit power-down run drew 2.9 uA. With the bias off, the PMOS mirror's
+input node (the critical pair's gate) floated near mid-supply, so its replica and pair
+conducted. Clamps on both mirrors' inputs, driven by bias_en, brought it to 57 nA, which
+then flowed from the clamped PMOS mirror input through Mn into S_PRE, because the OTA
+output also floated high. A clamp from the OTA output to vref in power-down turns both
+followers off, and the whole IP now draws 3.0 nA at ff, 70 C.
+
+Ringing on the output current
+-----------------------------
+
+In the wake-up bench, trapezoidal integration made the output current alternate between
++427 and -231 nA from one time step to the next while its average stayed right, so the
+settle measurement saw no settling. The output node is driven by two current sources with
+little capacitance. Every transient now uses gear integration.

@@ -54,9 +54,9 @@ def progress(message):
 
 def read_wakeup(path):
     """Read a wrdata table of v(bias_en), v(swap) and i(vsense_out)."""
-    record = read_gain_data(path)
+    record = read_gain_data(path, COLUMNS)
 
-    # Take the columns by position, because the gain reader names them after its own table
+    # Check the column names
     for number, (name, expected) in enumerate(zip(record.names, COLUMNS), 1):
         if expected not in name.lower():
             raise MeasurementError(

@@ -75,7 +75,7 @@ def is_number(text):
     return True
 
 
-def read_gain_data(path):
+def read_gain_data(path, columns=COLUMNS):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path} not found")
@@ -95,10 +95,10 @@ def read_gain_data(path):
         raise MeasurementError(
             f"{path} line {header_line}: header missing, the first line holds numbers; "
             "write the table with 'set wr_vecnames'")
-    if len(names) != len(COLUMNS):
+    if len(names) != len(columns):
         raise MeasurementError(
             f"{path} line {header_line}: header names {len(names)} columns ({' '.join(names)}), "
-            f"expected {len(COLUMNS)}: {', '.join(COLUMNS)}")
+            f"expected {len(columns)}: {', '.join(columns)}")
 
     # Parse rows
     rows = []
