@@ -2,12 +2,14 @@ Loop gains of the conveyor by Tian's method
 .include fixture.spice
 
 * Breaks
+* The main loop breaks between the OTA output (regm) and the follower gates (cascm), each
+* mirror's regulation loop between its amplifier (reg) and its output cascode's gate (casc).
 * Each break has a series voltage injection and a shunt current injection on its driving side.
 * The loop gain follows from one run with each, T = (vy iv - vx (1 + iv)) / (vx iv + vy (1 - iv)).
 .param vm=0 im=0 vp=0 ip=0 vn=0 in=0 connected=1
-xdut vdd 0 vref we out ibias bias_en connect swap ota_out fol_gate regp cascp regn cascn conveyor_core_open
-vinject_m fol_gate ota_out dc 0 ac {vm}
-iinject_m 0 ota_out dc 0 ac {im}
+xdut vdd 0 vref we out ibias bias_en connect swap regm cascm regp cascp regn cascn conveyor_core_open
+vinject_m cascm regm dc 0 ac {vm}
+iinject_m 0 regm dc 0 ac {im}
 vinject_p cascp regp dc 0 ac {vp}
 iinject_p 0 regp dc 0 ac {ip}
 vinject_n cascn regn dc 0 ac {vn}
@@ -20,65 +22,41 @@ vconnect connect_source 0 {connected*vdd}
 vswap swap_source 0 0
 
 .control
-let margins = vector(0)
-let mirror = vector(0)
-
 * Operating point and OTA swing
 op
-let vgate = v(ota_out)
+let vgate = v(regm)
 let ota_swing_margin_mv = 1000*(vdd - vgate - 0.2)
 if vgate - 0.2 < vdd - vgate - 0.2
   let ota_swing_margin_mv = 1000*(vgate - 0.2)
 end
 print vgate ota_swing_margin_mv
 
-* Main loop for each Rs, then before connection (state 0)
-foreach state 100 1000 10000 0
-  if $state = 0
+* Cases
+* 1 to 3: main loop with Rs of 100 Ohm, 1 kOhm, 10 kOhm; 4: main loop before connection;
+* 5 and 6: the PMOS and NMOS mirrors' regulation loops, connected with Rs of 1 kOhm.
+foreach case 1 2 3 4 5 6
+  set side = m
+  alterparam connected=1
+  alterparam rs=1000
+  if $case = 1
+    alterparam rs=100
+  end
+  if $case = 3
+    alterparam rs=10000
+  end
+  if $case = 4
     alterparam connected=0
-    alterparam rs=1000
-  else
-    alterparam rs=$state
   end
-  alterparam vm=1
-  alterparam im=0
-  reset
-  ac dec 20 1m 1g
-  set first = $curplot
-  let vx = v(ota_out)
-  let vy = v(fol_gate)
-  alterparam vm=0
-  alterparam im=1
-  reset
-  ac dec 20 1m 1g
-  let iv = i(vinject_m)
-  let vx = {$first}.vx
-  let vy = {$first}.vy
-  let t = (vy*iv - vx*(1 + iv))/(vx*iv + vy*(1 - iv))
-  let mag = abs(t)
-  let phase = cph(t)*180/pi
-  let k = 1
-  let pm = 180
-  * With no unity crossing the loop gain stays below one, so 180 stands for no phase limit.
-  while k < length(mag)
-    if (mag[k-1] - 1)*(mag[k] - 1) <= 0 and 180 + phase[k] < pm
-      let pm = 180 + phase[k]
-    end
-    let k = k + 1
+  if $case = 5
+    set side = p
   end
-  let peak_gain_db = db(vecmax(mag))
-  echo "loop case $state"
-  print pm peak_gain_db
-  let phase_margin_deg = pm
-  print phase_margin_deg
-  alterparam im=0
-end
+  if $case = 6
+    set side = n
+  end
 
-* Mirror regulation loops, connected with Rs of 1 kOhm
-alterparam connected=1
-alterparam rs=1000
-foreach side p n
+  * Voltage injection, then current injection
   alterparam v$side=1
+  alterparam i$side=0
   reset
   ac dec 20 1m 1g
   set first = $curplot
@@ -92,20 +70,29 @@ foreach side p n
   let vx = {$first}.vx
   let vy = {$first}.vy
   let t = (vy*iv - vx*(1 + iv))/(vx*iv + vy*(1 - iv))
+  alterparam i$side=0
+
+  * Phase margin at every unity crossing
+  * With no unity crossing the loop gain stays below one, so 180 stands for no phase limit.
   let mag = abs(t)
   let phase = cph(t)*180/pi
   let k = 1
   let pm = 180
-  * With no unity crossing the loop gain stays below one, so 180 stands for no phase limit.
   while k < length(mag)
     if (mag[k-1] - 1)*(mag[k] - 1) <= 0 and 180 + phase[k] < pm
       let pm = 180 + phase[k]
     end
     let k = k + 1
   end
-  echo "mirror loop $side"
-  let mirror_margin_deg = pm
-  print mirror_margin_deg
-  alterparam i$side=0
+  let peak_gain_db = db(vecmax(mag))
+  echo "loop case $case"
+  print peak_gain_db
+  if $case < 5
+    let phase_margin_deg = pm
+    print phase_margin_deg
+  else
+    let mirror_margin_deg = pm
+    print mirror_margin_deg
+  end
 end
 .endc
