@@ -7,7 +7,7 @@ Loop gains of the conveyor by Tian's method
 * Each break has a series voltage injection and a shunt current injection on its driving side.
 * The loop gain follows from one run with each, T = (vy iv - vx (1 + iv)) / (vx iv + vy (1 - iv)).
 .param vm=0 im=0 vp=0 ip=0 vn=0 in=0 connected=1
-xdut vdd 0 vref we out ibias bias_en connect swap regm cascm regp cascp regn cascn conveyor_core_open
+xdut vdd 0 vref we out ibias bias_en connect swap regm cascm regp cascp regn cascn vref conveyor_core_open
 vinject_m cascm regm dc 0 ac {vm}
 iinject_m 0 regm dc 0 ac {im}
 vinject_p cascp regp dc 0 ac {vp}

@@ -26,11 +26,11 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=dn}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=sense}
 T {own n-well at sense; Vsg 0.52 V at 350 nA ss_cold, L=0.5 cuts its ff_hot leakage eightfold} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=Riso L=9.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=Riso L=4.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=weside}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vss}
-T {10 kOhm at tt, sets the loop zero with Rs and Cdl} 640 40 0 0 0.2 0.2 {}
+T {5 kOhm at tt: sets the loop zero with Rs and Cdl, and tau = (R_iso + Ron + Rs) Cdl of 7.6 us at ss_cold leaves room for the gate to cross the class-B gap at wake-up} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=Mwen L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l12 lab=weside}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=we_on}

@@ -128,3 +128,15 @@ In the wake-up bench, trapezoidal integration made the output current alternate 
 +427 and -231 nA from one time step to the next while its average stayed right, so the
 settle measurement saw no settling. The output node is driven by two current sources with
 little capacitance. Every transient now uses gear integration.
+
+Wake-up with the OTA's offset
+-----------------------------
+
+With the OTA's reference moved by +-3 mV (three sigma of its input pair), the wake-up at
+ss_cold, -100 nA, took 209.7 us against 200 us. Before the connection S_PRE holds sense at
+vref, so neither follower conducts, and after it the cell's current moves the electrode at
+only I/Cdl = 0.1 mV/us. The OTA, whose gain is near 50 dB, needs an input error of a few mV
+to carry its output across the class-B gap, plus the offset, so the output starts to move 40
+to 65 us after the connection. Halving R_iso to 5 kOhm cut tau at ss_cold from 13.0 to about
+7.6 us and the wake-up to 202.6 us, and it left every loop margin above 70 degrees. The
+crossing itself is not yet shortened, so the row stays open.

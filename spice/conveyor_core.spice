@@ -7,13 +7,14 @@
 .include ../build/netlist/mirror_p.spice
 .include ../build/netlist/swap_driver.spice
 
-* Core with its loops brought out
+* Core with its loops and the OTA's reference brought out
 * ota_out and fol_gate close the main loop, regp/cascp and regn/cascn the mirrors' regulation
-* loops. Only the loop bench leaves them apart, to inject at the breaks.
+* loops. Only the loop bench leaves them apart, to inject at the breaks. ota_ref is vref, and
+* the wake-up bench moves it to stand for the OTA's offset.
 .subckt conveyor_core_open vdd vss vref we out ibias bias_en connect swap
-+ ota_out fol_gate regp cascp regn cascn
++ ota_out fol_gate regp cascp regn cascn ota_ref
 xbias vdd vss ibias bias_en vbn vbp vbnc vbpc bias
-xota vdd vss vref sense ota_out vbp vbnc bias_en ota
+xota vdd vss ota_ref sense ota_out vbp vbnc bias_en ota
 xfollower vdd vss vref fol_gate sense we dp dn connect follower
 xmirror_p vdd vss dp out vbn vbp pa pb regp cascp bias_en mirror_p
 xmirror_n vdd vss dn out vbn vbp na nb regn cascn bias_en mirror_n
@@ -30,5 +31,5 @@ cw_vbp vbp vdd 30f
 .ends
 
 .subckt conveyor_core vdd vss vref we out ibias bias_en connect swap
-xcore vdd vss vref we out ibias bias_en connect swap gate gate regp regp regn regn conveyor_core_open
+xcore vdd vss vref we out ibias bias_en connect swap gate gate regp regp regn regn vref conveyor_core_open
 .ends
