@@ -110,57 +110,65 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 780 0 0 {name=CC model=cap_mim_m3_1 W=16 L=1
 C {lab_pin.sym} 0 750 0 1 {name=l61 lab=reg}
 C {lab_pin.sym} 0 810 0 1 {name=l62 lab=vss}
 T {0.5 pF dominant pole, over the devices} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 780 0 0 {name=MRE L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 750 0 1 {name=l63 lab=replica}
-C {lab_pin.sym} 280 780 0 0 {name=l64 lab=in}
-C {lab_pin.sym} 320 810 0 1 {name=l65 lab=vss}
-C {lab_pin.sym} 320 780 0 1 {name=l66 lab=vss}
-T {replica of the pair, about I/10, so the tail and bandwidth follow the signal} 340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 780 0 0 {name=MRD L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 750 0 1 {name=l67 lab=vdd}
-C {lab_pin.sym} 580 780 0 0 {name=l68 lab=replica}
-C {lab_pin.sym} 620 810 0 1 {name=l69 lab=replica}
-C {lab_pin.sym} 620 780 0 1 {name=l70 lab=vdd}
-T {replica mirror, 1:1} 640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=MRT L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 750 0 1 {name=l71 lab=vdd}
-C {lab_pin.sym} 880 780 0 0 {name=l72 lab=replica}
-C {lab_pin.sym} 920 810 0 1 {name=l73 lab=amp_tail}
-C {lab_pin.sym} 920 780 0 1 {name=l74 lab=vdd}
-T {tail from the replica} 940 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 780 0 0 {name=MFL L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 1 {name=l75 lab=floor}
-C {lab_pin.sym} 1180 780 0 0 {name=l76 lab=vbn}
-C {lab_pin.sym} 1220 810 0 1 {name=l77 lab=vss}
-C {lab_pin.sym} 1220 780 0 1 {name=l78 lab=vss}
-T {about 20 nA for the floor mirror} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MFD L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l79 lab=vdd}
-C {lab_pin.sym} -20 1040 0 0 {name=l80 lab=floor}
-C {lab_pin.sym} 20 1070 0 1 {name=l81 lab=floor}
-C {lab_pin.sym} 20 1040 0 1 {name=l82 lab=vdd}
-T {floor mirror, about 380:1} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1040 0 0 {name=MFT L=20 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 1 {name=l83 lab=vdd}
-C {lab_pin.sym} 280 1040 0 0 {name=l84 lab=floor}
-C {lab_pin.sym} 320 1070 0 1 {name=l85 lab=amp_tail}
-C {lab_pin.sym} 320 1040 0 1 {name=l86 lab=vdd}
-T {tail floor near 0.05 nA, low enough for the margin at 10 pA} 340 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=MPDIP L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1010 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 580 1040 0 0 {name=l88 lab=bias_en}
-C {lab_pin.sym} 620 1070 0 1 {name=l89 lab=disabled}
-C {lab_pin.sym} 620 1040 0 1 {name=l90 lab=vdd}
-T {enable inverter, L=0.5 for leakage} 640 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MPDIN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1010 0 1 {name=l91 lab=disabled}
-C {lab_pin.sym} 880 1040 0 0 {name=l92 lab=bias_en}
-C {lab_pin.sym} 920 1070 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 920 1040 0 1 {name=l94 lab=vss}
-T {enable inverter} 940 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=MPD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l95 lab=in}
-C {lab_pin.sym} 1180 1040 0 0 {name=l96 lab=disabled}
-C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 1220 1040 0 1 {name=l98 lab=vss}
-T {power-down clamp: holds the pair gate at vss so the pair and replica stay off; L=1 for pA leakage} 1240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 780 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 750 0 1 {name=l63 lab=drain_out}
+C {lab_pin.sym} 300 810 0 1 {name=l64 lab=casc}
+T {0.2 pF Miller path, keeps the loop phase while MCO carries only leakage} 340 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 780 0 0 {name=CMI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 750 0 1 {name=l65 lab=drain_in}
+C {lab_pin.sym} 600 810 0 1 {name=l66 lab=bias_casc}
+T {matches CM so that the swap charge splits evenly between the sides} 640 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 780 0 0 {name=MRE L=10 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 750 0 1 {name=l67 lab=replica}
+C {lab_pin.sym} 880 780 0 0 {name=l68 lab=in}
+C {lab_pin.sym} 920 810 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 920 780 0 1 {name=l70 lab=vss}
+T {replica of the pair, about I/10, so the tail and bandwidth follow the signal} 940 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 780 0 0 {name=MRD L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 750 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 1180 780 0 0 {name=l72 lab=replica}
+C {lab_pin.sym} 1220 810 0 1 {name=l73 lab=replica}
+C {lab_pin.sym} 1220 780 0 1 {name=l74 lab=vdd}
+T {replica mirror, 1:1} 1240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=MRT L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} -20 1040 0 0 {name=l76 lab=replica}
+C {lab_pin.sym} 20 1070 0 1 {name=l77 lab=amp_tail}
+C {lab_pin.sym} 20 1040 0 1 {name=l78 lab=vdd}
+T {tail from the replica} 40 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=MFL L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 1 {name=l79 lab=floor}
+C {lab_pin.sym} 280 1040 0 0 {name=l80 lab=vbn}
+C {lab_pin.sym} 320 1070 0 1 {name=l81 lab=vss}
+C {lab_pin.sym} 320 1040 0 1 {name=l82 lab=vss}
+T {about 20 nA for the floor mirror} 340 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=MFD L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 580 1040 0 0 {name=l84 lab=floor}
+C {lab_pin.sym} 620 1070 0 1 {name=l85 lab=floor}
+C {lab_pin.sym} 620 1040 0 1 {name=l86 lab=vdd}
+T {floor mirror, L as MFT so the ratio holds over corners} 640 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 1040 0 0 {name=MFT L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1010 0 1 {name=l87 lab=vdd}
+C {lab_pin.sym} 880 1040 0 0 {name=l88 lab=floor}
+C {lab_pin.sym} 920 1070 0 1 {name=l89 lab=amp_tail}
+C {lab_pin.sym} 920 1040 0 1 {name=l90 lab=vdd}
+T {tail floor about 17 nA at every corner, keeps the idle loop tracking its input} 940 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MPDIP L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1180 1040 0 0 {name=l92 lab=bias_en}
+C {lab_pin.sym} 1220 1070 0 1 {name=l93 lab=disabled}
+C {lab_pin.sym} 1220 1040 0 1 {name=l94 lab=vdd}
+T {enable inverter, L=0.5 for leakage} 1240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MPDIN L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l95 lab=disabled}
+C {lab_pin.sym} -20 1300 0 0 {name=l96 lab=bias_en}
+C {lab_pin.sym} 20 1330 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l98 lab=vss}
+T {enable inverter} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MPD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l99 lab=in}
+C {lab_pin.sym} 280 1300 0 0 {name=l100 lab=disabled}
+C {lab_pin.sym} 320 1330 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 320 1300 0 1 {name=l102 lab=vss}
+T {power-down clamp: holds the pair gate at vss so the pair and replica stay off; L=1 for pA leakage} 340 1340 0 0 0.2 0.2 {}

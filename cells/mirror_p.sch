@@ -128,45 +128,53 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 780 0 0 {name=CC model=cap_mim_m3_1 W=16 L
 C {lab_pin.sym} 900 750 0 1 {name=l73 lab=reg}
 C {lab_pin.sym} 900 810 0 1 {name=l74 lab=vdd}
 T {0.5 pF dominant pole, over the devices} 940 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 780 0 0 {name=MRE L=6 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 750 0 1 {name=l75 lab=vdd}
-C {lab_pin.sym} 1180 780 0 0 {name=l76 lab=in}
-C {lab_pin.sym} 1220 810 0 1 {name=l77 lab=replica}
-C {lab_pin.sym} 1220 780 0 1 {name=l78 lab=vdd}
-T {replica of the pair, about I/20, so the tail and bandwidth follow the signal} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MRD L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l79 lab=replica}
-C {lab_pin.sym} -20 1040 0 0 {name=l80 lab=replica}
-C {lab_pin.sym} 20 1070 0 1 {name=l81 lab=vss}
-C {lab_pin.sym} 20 1040 0 1 {name=l82 lab=vss}
-T {replica mirror, 1:1} 40 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=MRT L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 1 {name=l83 lab=amp_tail}
-C {lab_pin.sym} 280 1040 0 0 {name=l84 lab=replica}
-C {lab_pin.sym} 320 1070 0 1 {name=l85 lab=vss}
-C {lab_pin.sym} 320 1040 0 1 {name=l86 lab=vss}
-T {tail from the replica} 340 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 1040 0 0 {name=MFL L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 1010 0 1 {name=l87 lab=vdd}
-C {lab_pin.sym} 580 1040 0 0 {name=l88 lab=vbp}
-C {lab_pin.sym} 620 1070 0 1 {name=l89 lab=floor}
-C {lab_pin.sym} 620 1040 0 1 {name=l90 lab=vdd}
-T {about 20 nA for the floor mirror} 640 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MFD L=0.5 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1010 0 1 {name=l91 lab=floor}
-C {lab_pin.sym} 880 1040 0 0 {name=l92 lab=floor}
-C {lab_pin.sym} 920 1070 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 920 1040 0 1 {name=l94 lab=vss}
-T {floor mirror, about 200:1} 940 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1040 0 0 {name=MFT L=20 W=0.6 nf=1 mult=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.483333 nrs=0.483333 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 1010 0 1 {name=l95 lab=amp_tail}
-C {lab_pin.sym} 1180 1040 0 0 {name=l96 lab=floor}
-C {lab_pin.sym} 1220 1070 0 1 {name=l97 lab=vss}
-C {lab_pin.sym} 1220 1040 0 1 {name=l98 lab=vss}
-T {tail floor near 0.1 nA, low enough for the margin at 10 pA} 1240 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MPD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l99 lab=vdd}
-C {lab_pin.sym} -20 1300 0 0 {name=l100 lab=bias_en}
-C {lab_pin.sym} 20 1330 0 1 {name=l101 lab=in}
-C {lab_pin.sym} 20 1300 0 1 {name=l102 lab=vdd}
-T {power-down clamp: holds the pair gate at vdd so the pair and replica stay off; L=1 for pA leakage} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 780 0 0 {name=CM model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 750 0 1 {name=l75 lab=drain_out}
+C {lab_pin.sym} 1200 810 0 1 {name=l76 lab=casc}
+T {0.2 pF Miller path, keeps the loop phase while MCO carries only leakage} 1240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=CMI model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 1 {name=l77 lab=drain_in}
+C {lab_pin.sym} 0 1070 0 1 {name=l78 lab=bias_casc}
+T {matches CM so that the swap charge splits evenly between the sides} 40 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1040 0 0 {name=MRE L=6 W=1.2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.241667 nrs=0.241667 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1010 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 280 1040 0 0 {name=l80 lab=in}
+C {lab_pin.sym} 320 1070 0 1 {name=l81 lab=replica}
+C {lab_pin.sym} 320 1040 0 1 {name=l82 lab=vdd}
+T {replica of the pair, about I/20, so the tail and bandwidth follow the signal} 340 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1040 0 0 {name=MRD L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1010 0 1 {name=l83 lab=replica}
+C {lab_pin.sym} 580 1040 0 0 {name=l84 lab=replica}
+C {lab_pin.sym} 620 1070 0 1 {name=l85 lab=vss}
+C {lab_pin.sym} 620 1040 0 1 {name=l86 lab=vss}
+T {replica mirror, 1:1} 640 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1040 0 0 {name=MRT L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1010 0 1 {name=l87 lab=amp_tail}
+C {lab_pin.sym} 880 1040 0 0 {name=l88 lab=replica}
+C {lab_pin.sym} 920 1070 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 920 1040 0 1 {name=l90 lab=vss}
+T {tail from the replica} 940 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1040 0 0 {name=MFL L=20 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 1010 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 1180 1040 0 0 {name=l92 lab=vbp}
+C {lab_pin.sym} 1220 1070 0 1 {name=l93 lab=floor}
+C {lab_pin.sym} 1220 1040 0 1 {name=l94 lab=vdd}
+T {about 20 nA for the floor mirror} 1240 1080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MFD L=20 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l95 lab=floor}
+C {lab_pin.sym} -20 1300 0 0 {name=l96 lab=floor}
+C {lab_pin.sym} 20 1330 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l98 lab=vss}
+T {floor mirror, L as MFT so the ratio holds over corners} 40 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=MFT L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1270 0 1 {name=l99 lab=amp_tail}
+C {lab_pin.sym} 280 1300 0 0 {name=l100 lab=floor}
+C {lab_pin.sym} 320 1330 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 320 1300 0 1 {name=l102 lab=vss}
+T {tail floor about 3.6 nA at every corner, keeps the idle loop tracking its input} 340 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1300 0 0 {name=MPD L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1270 0 1 {name=l103 lab=vdd}
+C {lab_pin.sym} 580 1300 0 0 {name=l104 lab=bias_en}
+C {lab_pin.sym} 620 1330 0 1 {name=l105 lab=in}
+C {lab_pin.sym} 620 1300 0 1 {name=l106 lab=vdd}
+T {power-down clamp: holds the pair gate at vdd so the pair and replica stay off; L=1 for pA leakage} 640 1340 0 0 0.2 0.2 {}

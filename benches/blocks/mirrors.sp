@@ -30,46 +30,46 @@ Xdriver vdriver 0 swap na nb pa pb swap_driver
 * copy slots, one mirror pair for each current and output voltage, all swapped by the one driver
 Iinn_1na_0v5 vbias inn_1na_0v5 1n
 Voutn_1na_0v5 outn_1na_0v5 0 0.5
-Xn_1na_0v5 vdd 0 inn_1na_0v5 outn_1na_0v5 vbn vbp na nb regn_1na_0v5 regn_1na_0v5 mirror_n
+Xn_1na_0v5 vdd 0 inn_1na_0v5 outn_1na_0v5 vbn vbp na nb regn_1na_0v5 regn_1na_0v5 vdd mirror_n
 Iinp_1na_0v5 inp_1na_0v5 0 1n
 Voutp_1na_0v5 outp_1na_0v5 0 0.5
-Xp_1na_0v5 vdd 0 inp_1na_0v5 outp_1na_0v5 vbn vbp pa pb regp_1na_0v5 regp_1na_0v5 mirror_p
+Xp_1na_0v5 vdd 0 inp_1na_0v5 outp_1na_0v5 vbn vbp pa pb regp_1na_0v5 regp_1na_0v5 vdd mirror_p
 Iinn_1na_1v1 vbias inn_1na_1v1 1n
 Voutn_1na_1v1 outn_1na_1v1 0 1.1
-Xn_1na_1v1 vdd 0 inn_1na_1v1 outn_1na_1v1 vbn vbp na nb regn_1na_1v1 regn_1na_1v1 mirror_n
+Xn_1na_1v1 vdd 0 inn_1na_1v1 outn_1na_1v1 vbn vbp na nb regn_1na_1v1 regn_1na_1v1 vdd mirror_n
 Iinp_1na_1v1 inp_1na_1v1 0 1n
 Voutp_1na_1v1 outp_1na_1v1 0 1.1
-Xp_1na_1v1 vdd 0 inp_1na_1v1 outp_1na_1v1 vbn vbp pa pb regp_1na_1v1 regp_1na_1v1 mirror_p
+Xp_1na_1v1 vdd 0 inp_1na_1v1 outp_1na_1v1 vbn vbp pa pb regp_1na_1v1 regp_1na_1v1 vdd mirror_p
 Iinn_100na_0v5 vbias inn_100na_0v5 100n
 Voutn_100na_0v5 outn_100na_0v5 0 0.5
-Xn_100na_0v5 vdd 0 inn_100na_0v5 outn_100na_0v5 vbn vbp na nb regn_100na_0v5 regn_100na_0v5 mirror_n
+Xn_100na_0v5 vdd 0 inn_100na_0v5 outn_100na_0v5 vbn vbp na nb regn_100na_0v5 regn_100na_0v5 vdd mirror_n
 Iinp_100na_0v5 inp_100na_0v5 0 100n
 Voutp_100na_0v5 outp_100na_0v5 0 0.5
-Xp_100na_0v5 vdd 0 inp_100na_0v5 outp_100na_0v5 vbn vbp pa pb regp_100na_0v5 regp_100na_0v5 mirror_p
+Xp_100na_0v5 vdd 0 inp_100na_0v5 outp_100na_0v5 vbn vbp pa pb regp_100na_0v5 regp_100na_0v5 vdd mirror_p
 Iinn_100na_1v1 vbias inn_100na_1v1 100n
 Voutn_100na_1v1 outn_100na_1v1 0 1.1
-Xn_100na_1v1 vdd 0 inn_100na_1v1 outn_100na_1v1 vbn vbp na nb regn_100na_1v1 regn_100na_1v1 mirror_n
+Xn_100na_1v1 vdd 0 inn_100na_1v1 outn_100na_1v1 vbn vbp na nb regn_100na_1v1 regn_100na_1v1 vdd mirror_n
 Iinp_100na_1v1 inp_100na_1v1 0 100n
 Voutp_100na_1v1 outp_100na_1v1 0 1.1
-Xp_100na_1v1 vdd 0 inp_100na_1v1 outp_100na_1v1 vbn vbp pa pb regp_100na_1v1 regp_100na_1v1 mirror_p
+Xp_100na_1v1 vdd 0 inp_100na_1v1 outp_100na_1v1 vbn vbp pa pb regp_100na_1v1 regp_100na_1v1 vdd mirror_p
 Iinn_350na_0v5 vbias inn_350na_0v5 350n
 Voutn_350na_0v5 outn_350na_0v5 0 0.5
-Xn_350na_0v5 vdd 0 inn_350na_0v5 outn_350na_0v5 vbn vbp na nb regn_350na_0v5 regn_350na_0v5 mirror_n
+Xn_350na_0v5 vdd 0 inn_350na_0v5 outn_350na_0v5 vbn vbp na nb regn_350na_0v5 regn_350na_0v5 vdd mirror_n
 Iinp_350na_0v5 inp_350na_0v5 0 350n
 Voutp_350na_0v5 outp_350na_0v5 0 0.5
-Xp_350na_0v5 vdd 0 inp_350na_0v5 outp_350na_0v5 vbn vbp pa pb regp_350na_0v5 regp_350na_0v5 mirror_p
+Xp_350na_0v5 vdd 0 inp_350na_0v5 outp_350na_0v5 vbn vbp pa pb regp_350na_0v5 regp_350na_0v5 vdd mirror_p
 Iinn_350na_1v1 vbias inn_350na_1v1 350n
 Voutn_350na_1v1 outn_350na_1v1 0 1.1
-Xn_350na_1v1 vdd 0 inn_350na_1v1 outn_350na_1v1 vbn vbp na nb regn_350na_1v1 regn_350na_1v1 mirror_n
+Xn_350na_1v1 vdd 0 inn_350na_1v1 outn_350na_1v1 vbn vbp na nb regn_350na_1v1 regn_350na_1v1 vdd mirror_n
 Iinp_350na_1v1 inp_350na_1v1 0 350n
 Voutp_350na_1v1 outp_350na_1v1 0 1.1
-Xp_350na_1v1 vdd 0 inp_350na_1v1 outp_350na_1v1 vbn vbp pa pb regp_350na_1v1 regp_350na_1v1 mirror_p
+Xp_350na_1v1 vdd 0 inp_350na_1v1 outp_350na_1v1 vbn vbp pa pb regp_350na_1v1 regp_350na_1v1 vdd mirror_p
 
 * rest slots, no input current
 Voutn_rest outn_rest 0 0.8
-Xn_rest vrestn 0 inn_rest outn_rest vbn vbp na nb regn_rest regn_rest mirror_n
+Xn_rest vrestn 0 inn_rest outn_rest vbn vbp na nb regn_rest regn_rest vdd mirror_n
 Voutp_rest outp_rest 0 0.8
-Xp_rest vrestp 0 inp_rest outp_rest vbn vbp pa pb regp_rest regp_rest mirror_p
+Xp_rest vrestp 0 inp_rest outp_rest vbn vbp pa pb regp_rest regp_rest vdd mirror_p
 
 * loop slots in phase a, broken between reg and casc: a 1e15 Ohm resistor closes DC into the gate, the capacitor injects AC
 * The resistor replaces the inductor because it stays quiet in the transient, and each slot has its own bias diodes so that the injections do not couple through vbn and vbp.
@@ -80,7 +80,7 @@ XMbn_n_10pa vbn_n_10pa vbn_n_10pa 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.
 Ibp_n_10pa vbp_n_10pa 0 100n
 XMbp_n_10pa vbp_n_10pa vbp_n_10pa vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_n_10pa vbias in_n_10pa 10p
-Xn_10pa vbias 0 in_n_10pa out_n_10pa vbn_n_10pa vbp_n_10pa na_hold nb_hold reg_n_10pa casc_n_10pa mirror_n
+Xn_10pa vbias 0 in_n_10pa out_n_10pa vbn_n_10pa vbp_n_10pa na_hold nb_hold reg_n_10pa casc_n_10pa vdd mirror_n
 Vout_n_10pa out_n_10pa 0 0.5
 Rbreak_n_10pa reg_n_10pa casc_n_10pa 1e15
 Cinject_n_10pa inject_n_10pa casc_n_10pa 1n
@@ -90,7 +90,7 @@ XMbn_p_10pa vbn_p_10pa vbn_p_10pa 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.
 Ibp_p_10pa vbp_p_10pa 0 100n
 XMbp_p_10pa vbp_p_10pa vbp_p_10pa vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_p_10pa in_p_10pa 0 10p
-Xp_10pa vbias 0 in_p_10pa out_p_10pa vbn_p_10pa vbp_p_10pa nb_hold na_hold reg_p_10pa casc_p_10pa mirror_p
+Xp_10pa vbias 0 in_p_10pa out_p_10pa vbn_p_10pa vbp_p_10pa nb_hold na_hold reg_p_10pa casc_p_10pa vdd mirror_p
 Vout_p_10pa out_p_10pa 0 1.1
 Rbreak_p_10pa reg_p_10pa casc_p_10pa 1e15
 Cinject_p_10pa inject_p_10pa casc_p_10pa 1n
@@ -100,7 +100,7 @@ XMbn_n_1na vbn_n_1na vbn_n_1na 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 
 Ibp_n_1na vbp_n_1na 0 100n
 XMbp_n_1na vbp_n_1na vbp_n_1na vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_n_1na vbias in_n_1na 1n
-Xn_1na vbias 0 in_n_1na out_n_1na vbn_n_1na vbp_n_1na na_hold nb_hold reg_n_1na casc_n_1na mirror_n
+Xn_1na vbias 0 in_n_1na out_n_1na vbn_n_1na vbp_n_1na na_hold nb_hold reg_n_1na casc_n_1na vdd mirror_n
 Vout_n_1na out_n_1na 0 0.5
 Rbreak_n_1na reg_n_1na casc_n_1na 1e15
 Cinject_n_1na inject_n_1na casc_n_1na 1n
@@ -110,7 +110,7 @@ XMbn_p_1na vbn_p_1na vbn_p_1na 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 
 Ibp_p_1na vbp_p_1na 0 100n
 XMbp_p_1na vbp_p_1na vbp_p_1na vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_p_1na in_p_1na 0 1n
-Xp_1na vbias 0 in_p_1na out_p_1na vbn_p_1na vbp_p_1na nb_hold na_hold reg_p_1na casc_p_1na mirror_p
+Xp_1na vbias 0 in_p_1na out_p_1na vbn_p_1na vbp_p_1na nb_hold na_hold reg_p_1na casc_p_1na vdd mirror_p
 Vout_p_1na out_p_1na 0 1.1
 Rbreak_p_1na reg_p_1na casc_p_1na 1e15
 Cinject_p_1na inject_p_1na casc_p_1na 1n
@@ -120,7 +120,7 @@ XMbn_n_100na vbn_n_100na vbn_n_100na 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad
 Ibp_n_100na vbp_n_100na 0 100n
 XMbp_n_100na vbp_n_100na vbp_n_100na vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_n_100na vbias in_n_100na 100n
-Xn_100na vbias 0 in_n_100na out_n_100na vbn_n_100na vbp_n_100na na_hold nb_hold reg_n_100na casc_n_100na mirror_n
+Xn_100na vbias 0 in_n_100na out_n_100na vbn_n_100na vbp_n_100na na_hold nb_hold reg_n_100na casc_n_100na vdd mirror_n
 Vout_n_100na out_n_100na 0 0.5
 Rbreak_n_100na reg_n_100na casc_n_100na 1e15
 Cinject_n_100na inject_n_100na casc_n_100na 1n
@@ -130,7 +130,7 @@ XMbn_p_100na vbn_p_100na vbn_p_100na 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad
 Ibp_p_100na vbp_p_100na 0 100n
 XMbp_p_100na vbp_p_100na vbp_p_100na vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_p_100na in_p_100na 0 100n
-Xp_100na vbias 0 in_p_100na out_p_100na vbn_p_100na vbp_p_100na nb_hold na_hold reg_p_100na casc_p_100na mirror_p
+Xp_100na vbias 0 in_p_100na out_p_100na vbn_p_100na vbp_p_100na nb_hold na_hold reg_p_100na casc_p_100na vdd mirror_p
 Vout_p_100na out_p_100na 0 1.1
 Rbreak_p_100na reg_p_100na casc_p_100na 1e15
 Cinject_p_100na inject_p_100na casc_p_100na 1n
@@ -140,7 +140,7 @@ XMbn_n_350na vbn_n_350na vbn_n_350na 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad
 Ibp_n_350na vbp_n_350na 0 100n
 XMbp_n_350na vbp_n_350na vbp_n_350na vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_n_350na vbias in_n_350na 350n
-Xn_350na vbias 0 in_n_350na out_n_350na vbn_n_350na vbp_n_350na na_hold nb_hold reg_n_350na casc_n_350na mirror_n
+Xn_350na vbias 0 in_n_350na out_n_350na vbn_n_350na vbp_n_350na na_hold nb_hold reg_n_350na casc_n_350na vdd mirror_n
 Vout_n_350na out_n_350na 0 0.5
 Rbreak_n_350na reg_n_350na casc_n_350na 1e15
 Cinject_n_350na inject_n_350na casc_n_350na 1n
@@ -150,7 +150,7 @@ XMbn_p_350na vbn_p_350na vbn_p_350na 0 0 sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad
 Ibp_p_350na vbp_p_350na 0 100n
 XMbp_p_350na vbp_p_350na vbp_p_350na vbias vbias sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 Iin_p_350na in_p_350na 0 350n
-Xp_350na vbias 0 in_p_350na out_p_350na vbn_p_350na vbp_p_350na nb_hold na_hold reg_p_350na casc_p_350na mirror_p
+Xp_350na vbias 0 in_p_350na out_p_350na vbn_p_350na vbp_p_350na nb_hold na_hold reg_p_350na casc_p_350na vdd mirror_p
 Vout_p_350na out_p_350na 0 1.1
 Rbreak_p_350na reg_p_350na casc_p_350na 1e15
 Cinject_p_350na inject_p_350na casc_p_350na 1n
