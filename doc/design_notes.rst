@@ -6,15 +6,22 @@ Each note is a design failure met on the way, with its cause and its fix.
 OTA flicker noise from the folding sinks
 ----------------------------------------
 
+Figures in this note are from the OTA block bench (R1) and the whole conveyor (R3, R5).
 The first OTA (PMOS LVT pair of 15/10, folding sinks of nfet_01v8 at W = 7.5, L = 4, load
 mirror W = 1, L = 1) gave 200 pA rms through the 1 nF electrode from 1 Hz to 1 kHz in the
 OTA block bench. The noise summary showed the folding sinks' flicker noise ahead of
 everything, then the load mirror, while the input pair was 40 times lower. The sinks ran in
 weak inversion with a gm above the pair's. The fix makes the sinks nfet_01v8_lvt at
 W = 4, L = 20 from a local reference of the same length, widens the pair to 40/4 so that it
-runs in weak inversion, and lengthens the load to W = 4, L = 4. The OTA now gives about
-45 pA. Longer loads lower it further but raise A0 and lower the output pole, which the loop
-cannot afford, so the noise row stays open.
+runs in weak inversion, and lengthens the load to W = 4, L = 4. The whole conveyor then
+read 37 to 42 pA at 10 nA (R3).
+
+The rest came from the bias currents. A single wide pfet_01v8 does not carry its width's
+share of a P unit (W = 20 gives 4.9 units, not 10), so the OTA's tail carried 0.48 uA and
+the pair's gm was 4.4 uS, and every other device's noise was referred back through it. The
+tail is now 16 separate P units (1.6 uA), the pair is 60/4, the folding sinks are five
+separate units a side with 50 mV of poly degeneration, and the load is a pfet_01v8_lvt of
+10/4, whose flicker noise is low. The conveyor now reads 9.0 to 10.6 pA (R5).
 
 OTA swing at the slow corner
 ----------------------------
@@ -138,5 +145,18 @@ vref, so neither follower conducts, and after it the cell's current moves the el
 only I/Cdl = 0.1 mV/us. The OTA, whose gain is near 50 dB, needs an input error of a few mV
 to carry its output across the class-B gap, plus the offset, so the output starts to move 40
 to 65 us after the connection. Halving R_iso to 5 kOhm cut tau at ss_cold from 13.0 to about
-7.6 us and the wake-up to 202.6 us, and it left every loop margin above 70 degrees. The
-crossing itself is not yet shortened, so the row stays open.
+7.6 us (computed from the follower's R_iso and Ron at ss, R2) and the wake-up to 202.6 us
+(R4), and it left every loop margin above 70 degrees. The idle mirror's input node, which
+decayed slowly after the connection, was the other part: with the idle mirrors' loops fixed
+(next note) the wake-up at ss_cold is 169.9 us (R5).
+
+Idle mirror's regulation loop
+-----------------------------
+
+The mirror that carries no current had 26.8 degrees of margin (PMOS, ss_cold) and 40.3
+degrees (NMOS) in its regulation loop (R3). Its output cascode carries only junction
+leakage, 0.64 pA with a gm of 21.5 pS, so the pole at its source falls to about 110 Hz,
+below the crossover that the amplifier's floor current sets. A Miller capacitor from the
+cascode's gate to its source keeps the loop's phase, a matching capacitor on the input side
+keeps the swap's charge even, and a longer floor lets the idle loop track its input. The
+worst mirror margin is now 62.3 degrees (R5).

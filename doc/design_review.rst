@@ -26,24 +26,27 @@ First review
      - Critical pairs of 144 um² (pfet_01v8_lvt, 24/6) and 40 um² (nfet_01v8_lvt, 4/10), each
        device its own instance, for sigma(x) of at most 4 % with the kit's own constants.
      - gain_error, 10 samples, three corners, both signs, both output voltages.
-       STATUS_DR1
+       Met on the schematic in R5: -0.71 to +0.14 % over every sample, worst at ff_hot, -100 nA. The mirrors are not drawn yet.
    * - DR2
      - serious
      - An unloaded folded cascode gives 70 to 85 dB, which puts the output pole low and the
        loop's margin near 3 nA at 20 to 38 degrees.
-     - The OTA's output load is an uncascoded PMOS mirror whose output resistance holds A0 at
-       51 to 59 dB and its pole at 2.5 to 6 kHz (OTA block bench, tt). This is set by the
-       load's length, not by a gm ratio as the plan asked, and it spreads over corners.
+     - The OTA's output load is an uncascoded LVT PMOS mirror whose output resistance holds
+       A0 at 57 to 59 dB, with a 140 fF output capacitor. No gm-ratio load held its gain over
+       the 1 V output range, and the resistors that a resistive load needs (18 to 70 MOhm)
+       are too large in the kit's poly, so A0 is set by the load's length and spreads with
+       process.
      - loop_margin at 12 currents, three Rs values and the pre-connect state.
-       STATUS_DR2
+       Met in R5: 63.7 degrees worst (tt, 350 nA). The OTA's gain is 57 to 59 dB at tt and spreads with process, which the plan's gm ratio was meant to avoid.
    * - DR3
      - serious
      - Wake-up at +-100 nA with the request just after a clock edge settles at 199 to 208 us,
        and raw swap glitches keep the output outside 1 %.
      - The electrode is connected at the second clock edge in one make-before-break step,
-       tau = (R_iso + Ron + Rs) Cdl is 13.0 us at ss_cold (follower block bench), and the
+       R_iso is 5 kOhm, so tau = (R_iso + Ron + Rs) Cdl is about 7.6 us at ss_cold (computed
+       from R_iso and Ron of the follower block bench at ss, R2, with R_iso halved), and the
        bench blanks 2 us after each swap edge.
-     - wakeup_time, both signs, both clock phases of the request. STATUS_DR3
+     - wakeup_time, both signs, both clock phases of the request. Met in R5: 175.1 us worst (ff_hot).
    * - DR4
      - serious
      - Five flops and a clock gate leak 12 to 23 nA at ff, 70 C, and steering ibias to vss
@@ -52,13 +55,13 @@ First review
        platform's PMOS source stops. The mirrors' inputs and the OTA output are clamped so
        that nothing conducts. The bench counts the platform source and three x1 kit flops with
        their gates, held in reset.
-     - pd_current at ff_hot, with the logic and analog shares. STATUS_DR4
+     - pd_current at ff_hot, with the logic and analog shares. Met in R5: 3.7 nA at ff_hot, 1.6 nA analog and 2.1 nA logic.
    * - DR5
      - moderate
      - Power-down requested with the clock stopped never completes if it waits for an edge.
      - Power-down needs no clock. connect falls first, S_HOLD closes before S_WE opens, and
        bias_en falls 100 ns later.
-     - we_excursion, whose bench stops the swap before power-down. STATUS_DR5
+     - we_excursion, whose bench stops the swap before power-down. Met in R5: within -0.30 and +0.80 mV at every corner. The sequencer's own clockless power-down is not built yet.
    * - DR6
      - moderate
      - Reading the output current as the voltage on its 1 kOhm load adds 129 pA of the
@@ -67,26 +70,27 @@ First review
        controlled source into a noiseless resistor, and the cell and load resistors are
        noiseless.
      - input_noise; the known-answer deck (R_iso alone, 1.48 pA) in the pytest suite.
-       STATUS_DR6
+       The noise bench is built this way, and the known-answer deck gives 1.48 pA, as computed, in the pytest suite.
    * - DR7
      - moderate
      - The OTA's flicker noise at the published design's pair area gives 17 to 24 pA through
        2 pi f Cdl.
-     - A PMOS LVT input pair of 160 um² per device. The OTA block bench showed that the
-       folding sinks, not the pair, dominate, so they are nfet_01v8_lvt at L = 20.
-     - input_noise at three corners. STATUS_DR7
+     - A PMOS LVT input pair of 240 um² per device at a tail of exactly 1.6 uA, and folding
+       sinks built from whole units with poly degeneration, because the OTA block bench
+       showed the sinks and the load, not the pair, dominating.
+     - input_noise at three corners. Met in R5: 9.0 to 10.6 pA. Run R3 read 41.8 pA before the OTA was reworked.
    * - DR8
      - moderate
      - Mn's gate at 350 nA, ss_cold, needs about 1.43 V, above the OTA's reach.
      - Mn is an LVT device with its body at its source, in an isolated p-well, and the OTA's
        load is uncascoded so its output reaches vdd - 0.15 V.
      - loop_margin at +-350 nA; the loop bench prints the OTA output's distance from its
-       swing limit. STATUS_DR8
+       swing limit. Met in R5: the OTA output stays 91 mV inside its swing limit at +350 nA, ss_cold.
    * - DR9
      - moderate
      - With S_WE open and nothing loading sense, the OTA drifts to a rail before connection.
      - S_PRE loads sense to vref through 300 kOhm until the connection.
-     - we_excursion at the wake-up edge; loop_margin in the pre-connect state. STATUS_DR9
+     - we_excursion at the wake-up edge; loop_margin in the pre-connect state. Met in R5: the pre-connect loop has its margin, and the wake-up edge stays within 1 mV.
 
 Second review
 -------------
@@ -106,7 +110,7 @@ Second review
        phase, and the benches tried only the longest.
      - The wakeup and excursion benches run the request both just after a clock edge
        (99.5 us wait) and just before one (50.5 us wait) and are judged on the worse.
-     - wakeup_time, we_excursion. STATUS_SR1
+     - wakeup_time, we_excursion. Met in R5 with both timings.
    * - SR2
      - moderate
      - The power-down current is measured on a netlist without the buffers that the
@@ -119,6 +123,6 @@ Second review
      - S_PRE returns sense to vref, so the followers carry no current before connection and
        the gate must cross the class-B gap once the cell's current arrives, which the
        wake-up budget omits.
-     - The wakeup bench measures the whole wake-up, crossing included. OTA offsets of both
-       signs are not yet simulated in it.
-     - wakeup_time. STATUS_SR3
+     - The wakeup bench measures the whole wake-up, crossing included, with the OTA's
+       reference moved by 0 and +-3 mV (three sigma of its input pair).
+     - wakeup_time. The case held: with +-3 mV of offset the wake-up at ss_cold took 209.7 us (R4). Halving R_iso and keeping the idle mirrors' loops settled brought it to 169.9 us (R5), met.

@@ -26,9 +26,37 @@ Every figure comes from transistor-level schematics in ngspice (no layout is ext
 The run names are listed below the table. Rows that are not met are listed with their
 reasons in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status | Run |
+|---|---|---|---|---|---|---|
+| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.29 to +0.13 % | -0.24 to +0.14 % | -0.71 to +0.11 % | met on the schematic | R5 |
+| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.16 to -0.01 % | -0.06 to -0.01 % | -0.28 to -0.05 % | met on the schematic | R5 |
+| Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA | at least 46 dB | 57.5 dB | 51.3 dB | 59.2 dB | met on the schematic | R5 |
+| Input-referred current noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 9.5 pA | 9.0 pA | 10.6 pA | met on the schematic | R5 |
+| Wake-up to 1 % of the final output at +-100 nA, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 144.6 us | 169.9 us | 175.1 us | met on the schematic | R5 |
+| Working-electrode excursion at the wake-up and power-down edges, cell at rest | within +-20 mV | -0.15 to +0.41 mV | -0.26 to +0.14 mV | -0.30 to +0.80 mV | met on the schematic | R5 |
+| Power-down supply current, reference source and three kit flops included | at most 20 nA | | | 3.7 nA (analog 1.6, logic 2.1) | met on the schematic | R5 |
+| Quiescent power, swap running, reference source included | at most 12 uW | 5.18 uW | | | met on the schematic | R5 |
+| Loop phase margin at +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.7 deg | 65.7 deg | 64.4 deg | met on the schematic | R5 |
+| Mirrors' regulation-loop phase margin at +-10 pA to +-350 nA | at least 45 deg | 66.5 deg | 70.5 deg | 62.3 deg | met on the schematic | R5 |
+| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -58.5 to +4.0 % | -61.9 to -17.3 % | -15.7 to +8.9 % | missed | R5 |
+| Input-referred current noise (stretch) | at most 8 pA | 9.5 pA | 9.0 pA | 10.6 pA | missed | R5 |
+| Model against transistors, sequencer bench, reset test, flow slack and violations | | | | | not built yet | |
 
-RUNS_LIST
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
+1.98 V, 70 C, low R and C). At +100 nA and the main job's output voltage of 0.8 V, the gain
+error at tt is -0.007 %, and -0.16 % at -100 nA (run R6). The OTA output stays at least
+91 mV inside its swing limits (vdd - 0.2 V and 0.2 V) at +-350 nA, ss_cold (R5).
+
+The runs that the figures in this repository name:
+
+| Run | What was run | Where |
+|---|---|---|
+| R1 | `ngspice -b` on the OTA's block bench at tt, on its drafts before commit 1dd29b2 | design notes |
+| R2 | the block benches `bias_follower.sp` and `mirrors.sp`, by hand at tt, ss (1.62 V, 0 C) and ff (1.98 V, 70 C), on commits 87126df and 1dd29b2 | design notes |
+| R3 | `signoff run signoff/conveyor.toml` on commit 1dd29b2 | design notes, design review |
+| R4 | `signoff sim signoff/conveyor.toml wakeup loop --corner ss_cold,tt,ff_hot` on commit 1e12f3a | design notes |
+| R5 | `signoff run signoff/conveyor.toml` on commit 0de3288, 2 min 49 s on 8 cores | this table, `signoff/pending`, design review |
+| R6 | `make gain` on commit 0de3288, which wrote `doc/gain_tt.png` | this table |
 
 ## Running it
 
@@ -39,8 +67,10 @@ On a fresh machine with the tools below, from the project's root:
 | `make gain` | the main job: the `gain` bench at the typical corner, printing the gain error at +100 nA and -100 nA, and writing `doc/gain_tt.png` (output and input current over the eight averaged swap periods) |
 | `make test` | the tests: the pytest suite, then `signoff run` on each configuration in `signoff/` |
 
-One gain run (a 1 ms transient of the whole conveyor with the swap running) takes
-4.1 s of CPU at ss_cold (run R3's deck, timed by hand), against 40 s allowed.
+One gain run (a 1 ms transient of the whole conveyor with the swap running) took 4.1 s of
+CPU at ss_cold (the deck of run R3 at +100 nA and 1.1 V, timed by hand with /usr/bin/time),
+against 40 s allowed. Run R5, with 120 mismatch runs of the gain bench among its 197 bench runs,
+took 2 min 49 s on 8 cores.
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the
 project's machines and is not part of this repository. Its last line is the verdict, and only
