@@ -1,7 +1,10 @@
 Design notes
 ============
 
-Each note is a design failure met on the way, with its cause and its fix.
+Each note is a design failure met on the way, with its cause and its fix. The runs are
+listed in the README: block figures come from the block benches (R1, R2), and
+whole-circuit figures from single-bench runs while designing (R0) and from the full runs
+(R3 to R5).
 
 OTA flicker noise from the folding sinks
 ----------------------------------------
@@ -26,14 +29,14 @@ separate units a side with 50 mV of poly degeneration, and the load is a pfet_01
 OTA swing at the slow corner
 ----------------------------
 
-With a load mirror of W = 2, L = 2 the OTA's gain fell to 26 dB with its output at 1.44 V
+In R1, with a load mirror of W = 2, L = 2 the OTA's gain fell to 26 dB with its output at 1.44 V
 at ss, 1.62 V, 0 C, where Mn's gate must go at 350 nA. The load devices left saturation.
 Wider load devices keep them in weak inversion, with a saturation voltage near 0.1 V.
 
 Bias lines and kit model limits
 -------------------------------
 
-The kit has no MOS model above L = 20 um ('could not find a valid modelname'), and its ss
+These were met in R2. The kit has no MOS model above L = 20 um ('could not find a valid modelname'), and its ss
 models stop on 'Pclm is not positive' at W = 0.42, L = 20. The bias cell stacks two devices
 where it needs a longer one and keeps W at 0.5 um or more at L = 20.
 
@@ -44,14 +47,14 @@ their current-source lines at every corner.
 Switches at mid-supply
 ----------------------
 
-Standard-threshold switches at 0.81 V (ss, 1.62 V) were too weak: a W = 4 nfet gave
+In R2, standard-threshold switches at 0.81 V (ss, 1.62 V) were too weak: a W = 4 nfet gave
 21 kOhm and a W = 8 pfet 270 kOhm, against the Ron that tau allows. Every electrode switch
 is an LVT transmission gate.
 
 Leakage of short PMOS devices
 -----------------------------
 
-pfet_01v8 at L = 0.15 leaks 21 nA at ff, 70 C with vdd across it, which is the whole
+In R2, pfet_01v8 at L = 0.15 leaked 21 nA at ff, 70 C with vdd across it, which is the whole
 power-down budget. Logic PMOS devices use L = 0.35. Mp at L = 0.35 leaked about 110 nA at
 Vsg = 0 at ff, 70 C and now has L = 0.5.
 
@@ -74,7 +77,7 @@ and `{$request}`.
 Mirror input at the pair's gate
 -------------------------------
 
-A plain diode input puts the critical drains at Vgs, 0.45 to 0.6 V from the rail, which left
+This and the next four notes were met in R2. A plain diode input puts the critical drains at Vgs, 0.45 to 0.6 V from the rail, which left
 no room for the output stack with out at 0.5 V (NMOS mirror) or 1.1 V at 1.62 V (PMOS
 mirror). An input cascode with a local bias now holds the critical drains about 0.2 V from
 the rail.
@@ -111,27 +114,27 @@ At L = 0.15 the swap driver leaked 63 nA at ff, 70 C. Its devices are at L = 0.5
 Charge of the electrode switches
 --------------------------------
 
-The excursion bench read +14.5 and -25.9 mV at the power-down edge at tt (-34.9 mV at ff,
+In R0 the excursion bench read +14.5 and -25.9 mV at the power-down edge at tt (-34.9 mV at ff,
 70 C). The switches' gates swung in under a nanosecond, and their gate charge flowed
 through Rs, 1 mV for each uA. Each switch gate now has its own slow driver (a starved stage
 and a MOS capacitor), so the S_WE gates take about 20 ns, both gates of a switch start
 together, and the make-before-break delays were lengthened to match. The excursion is now
-within 1.1 mV at every corner.
+within 1.1 mV at every corner (R0), 0.8 mV in R5.
 
 Power-down current from floating nodes
 --------------------------------------
 
-The first whole-circuit power-down run drew 2.9 uA. With the bias off, the PMOS mirror's
+The first whole-circuit power-down run (R0) drew 2.9 uA. With the bias off, the PMOS mirror's
 input node (the critical pair's gate) floated near mid-supply, so its replica and pair
 conducted. Clamps on both mirrors' inputs, driven by bias_en, brought it to 57 nA, which
 then flowed from the clamped PMOS mirror input through Mn into S_PRE, because the OTA
 output also floated high. A clamp from the OTA output to vref in power-down turns both
-followers off, and the whole IP now draws 3.0 nA at ff, 70 C.
+followers off, and the whole IP now draws 3.7 nA at ff, 70 C (R5).
 
 Ringing on the output current
 -----------------------------
 
-In the wake-up bench, trapezoidal integration made the output current alternate between
+In the wake-up bench (R0), trapezoidal integration made the output current alternate between
 +427 and -231 nA from one time step to the next while its average stayed right, so the
 settle measurement saw no settling. The output node is driven by two current sources with
 little capacitance. Every transient now uses gear integration.
@@ -140,7 +143,7 @@ Wake-up with the OTA's offset
 -----------------------------
 
 With the OTA's reference moved by +-3 mV (three sigma of its input pair), the wake-up at
-ss_cold, -100 nA, took 209.7 us against 200 us. Before the connection S_PRE holds sense at
+ss_cold, -100 nA, took 209.7 us against 200 us (R4, before R_iso was halved). Before the connection S_PRE holds sense at
 vref, so neither follower conducts, and after it the cell's current moves the electrode at
 only I/Cdl = 0.1 mV/us. The OTA, whose gain is near 50 dB, needs an input error of a few mV
 to carry its output across the class-B gap, plus the offset, so the output starts to move 40
