@@ -143,7 +143,7 @@ Wake-up with the OTA's offset
 -----------------------------
 
 With the OTA's reference moved by +-3 mV (three sigma of its input pair), the wake-up at
-ss_cold, -100 nA, took 209.7 us against 200 us (R4, before R_iso was halved). Before the connection S_PRE holds sense at
+ss_cold, -100 nA, took 209.7 us against 200 us (R0, before R_iso was halved). Before the connection S_PRE holds sense at
 vref, so neither follower conducts, and after it the cell's current moves the electrode at
 only I/Cdl = 0.1 mV/us. The OTA, whose gain is near 50 dB, needs an input error of a few mV
 to carry its output across the class-B gap, plus the offset, so the output starts to move 40

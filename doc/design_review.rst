@@ -125,4 +125,4 @@ Second review
        wake-up budget omits.
      - The wakeup bench measures the whole wake-up, crossing included, with the OTA's
        reference moved by 0 and +-3 mV (three sigma of its input pair).
-     - wakeup_time. The case held: with +-3 mV of offset the wake-up at ss_cold took 209.7 us (R4). Halving R_iso and keeping the idle mirrors' loops settled brought it to 169.9 us (R5), met.
+     - wakeup_time. The case held: with +-3 mV of offset the wake-up at ss_cold took 209.7 us (R0). Halving R_iso and keeping the idle mirrors' loops settled brought it to 169.9 us (R5), met.
