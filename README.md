@@ -51,7 +51,7 @@ The runs that the figures in this repository name:
 
 | Run | What was run | Where |
 |---|---|---|
-| R0 | `signoff sim signoff/conveyor.toml BENCH --corner C` on single benches while designing, on the commits from 8980c38 to 1dd29b2 | design notes |
+| R0 | `signoff sim signoff/conveyor.toml BENCH --corner C` on single benches while designing, on the commits from 8980c38 to 83bfcb2 and their working copies | design notes |
 | R1 | `ngspice -b` on the OTA's block bench at tt, on its drafts before commit 1dd29b2 | design notes |
 | R2 | the block benches `bias_follower.sp` and `mirrors.sp`, by hand at tt, ss (1.62 V, 0 C) and ff (1.98 V, 70 C), on commits 87126df and 1dd29b2 | design notes |
 | R3 | `signoff run signoff/conveyor.toml` on commit 1dd29b2 | design notes, design review |
