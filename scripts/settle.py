@@ -10,7 +10,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from swap_average import (MIN_SWING_V, MeasurementError, find_edges, read_gain_data,
+from swap_average import (MeasurementError, find_edges, read_gain_data,
                           run_folder, whole_period_window, window_mean)
 
 PATTERN = "wakeup_*.dat"
@@ -67,12 +67,8 @@ def read_wakeup(path):
 
 def find_request(time, bias_en):
     """Return the rising midpoint crossing of v(bias_en)."""
-    low = bias_en.min()
-    high = bias_en.max()
-    if high - low < MIN_SWING_V:
-        raise MeasurementError(
-            f"v(bias_en) never rises (it spans {high - low:.3g} V), so the power-up request is missing")
-    crossings, low, high = find_edges(time, bias_en)
+    crossings, low, high = find_edges(
+        time, bias_en, "v(bias_en) never rises, so the power-up request is missing")
     if bias_en[0] > 0.5 * (low + high):
         raise MeasurementError(
             f"v(bias_en) starts high ({bias_en[0]:.3g} V), so the power-up request is missing")

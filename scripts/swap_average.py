@@ -136,13 +136,12 @@ def read_gain_data(path, columns=COLUMNS):
     return Record(path, names, lines, *table.T)
 
 
-def find_edges(time, swap):
-    """Return the midpoint crossing times of the swap phase and its two levels."""
+def find_edges(time, swap, flat="record truncated: the swap phase never toggles"):
+    """Return the midpoint crossing times of a logic signal and its two levels."""
     low = swap.min()
     high = swap.max()
     if high - low < MIN_SWING_V:
-        raise MeasurementError(
-            f"record truncated: the swap phase never toggles (it spans {high - low:.3g} V)")
+        raise MeasurementError(f"{flat} (it spans {high - low:.3g} V)")
     threshold = 0.5 * (low + high)
 
     # Interpolate each crossing
