@@ -58,6 +58,7 @@ The runs that the figures in this repository name:
 | R4 | `signoff sim signoff/conveyor.toml wakeup loop --corner ss_cold,tt,ff_hot` on commit 1e12f3a | design notes |
 | R5 | `signoff run signoff/conveyor.toml` on commit 0de3288, 2 min 49 s on 8 cores | this table, `signoff/pending`, design review |
 | R6 | `make gain` on commit 0de3288, which wrote `doc/gain_tt.png` | this table |
+| R7 | `.ci/run` in a fresh clone of commit 06a62e8, with an empty HOME: 63 tests passed, `SIGNOFF OPEN` with every binding transistor row met and the planted fault caught, 2 min 52 s | closing check |
 
 ## Running it
 
