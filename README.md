@@ -69,9 +69,9 @@ On a fresh machine with the tools below, from the project's root:
 | `make gain` | the main job: the `gain` bench at the typical corner, printing the gain error at +100 nA and -100 nA, and writing `doc/gain_tt.png` (output and input current over the eight averaged swap periods) |
 | `make test` | the tests: the pytest suite, then `signoff run` on each configuration in `signoff/` |
 
-One gain run (a 1 ms transient of the whole conveyor with the swap running) took 4.1 s of
-CPU at ss_cold (the deck of run R3 at +100 nA and 1.1 V, timed by hand with /usr/bin/time),
-against 40 s allowed. Run R5, with 120 mismatch runs of the gain bench among its 197 bench runs,
+One gain run (a 1 ms transient of the whole conveyor with the swap running) took 4.7 s of
+CPU at ss_cold, +100 nA, 1.1 V (the deck of run R5, nominal and with one mismatch sample,
+timed by hand with /usr/bin/time), against 40 s allowed. Run R5, with 120 mismatch runs of the gain bench among its 197 bench runs,
 took 2 min 49 s on 8 cores.
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the
