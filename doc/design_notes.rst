@@ -163,3 +163,14 @@ below the crossover that the amplifier's floor current sets. A Miller capacitor 
 cascode's gate to its source keeps the loop's phase, a matching capacitor on the input side
 keeps the swap's charge even, and a longer floor lets the idle loop track its input. The
 worst mirror margin is now 62.3 degrees (R5).
+
+Wake-up at ff with high R and C
+-------------------------------
+
+At the crossing of ff transistors with high-value passives (1.98 V, 70 C), -100 nA and a
++3 mV OTA offset, the wake-up took 202.0 us (R10). The offset leaves sense 3 mV from we
+before the connection, so closing S_WE drives a +310 nA spike through R_iso and Mn. The
+spike charges the PMOS mirror's input, and once that mirror idles its input returns through
+its own pair only slowly, so the output creeps by 1.7 nA after the input has settled. A
+larger S_PRE resistor did not help. No fix is in place yet, and the case is on the list of
+open items.
