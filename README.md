@@ -61,7 +61,7 @@ The runs that the figures in this repository name:
 | R8 | `signoff sim` of every bench at ff_hot with vdd = 1.62 V, nominal devices, on the circuits of commit 0de3288: every binding row met | corner crossings |
 | R9 | `signoff sim` of every bench at ss_cold with 70 C, nominal devices, on the circuits of commit 0de3288: every binding row met | corner crossings |
 | R10 | `signoff sim` of every bench at two added corners, ss with low R and C (1.62 V, 0 C) and ff with high R and C (1.98 V, 70 C), in a scratch copy whose configuration adds them, on the circuits of commit 0de3288: every binding row met but the wake-up, 202.0 us at ff with high R and C | `signoff/pending` |
-| R7 | `.ci/run` in a fresh clone of commit 06a62e8, with an empty HOME: 63 tests passed, `SIGNOFF OPEN` with every binding transistor row met and the planted fault caught, 2 min 52 s | closing check |
+| R7 | `.ci/run` in a fresh clone of commit fbd260d beside a read-only copy of the shared folder, with an empty HOME: 63 tests passed, `SIGNOFF OPEN` with every binding transistor row met and the planted fault caught, 2 min 45 s | closing check |
 
 ## Running it
 
