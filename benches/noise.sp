@@ -5,7 +5,7 @@ Input-referred current noise in both swap states
 xdut vdd 0 vref we out ibias bias_en connect swap conveyor_core
 vbias_en bias_en_source 0 {vdd}
 vconnect connect_source 0 {vdd}
-vswap swap_source 0 {swap_level}
+vswap swap_source 0 {swap_level*vdd}
 
 * Output current into a noiseless 1 Ohm
 fsense 0 sensed vsense_out 1

@@ -12,7 +12,6 @@ C {ipin.sym} -200 120 0 0 {name=p4 lab=bias_en}
 C {opin.sym} -200 160 0 0 {name=p5 lab=vbn}
 C {opin.sym} -200 200 0 0 {name=p6 lab=vbp}
 C {opin.sym} -200 240 0 0 {name=p7 lab=vbnc}
-C {opin.sym} -200 280 0 0 {name=p8 lab=vbpc}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Men L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=bias_en}
@@ -55,73 +54,45 @@ C {lab_pin.sym} 280 260 0 0 {name=l26 lab=vbnc}
 C {lab_pin.sym} 320 290 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 320 260 0 1 {name=l28 lab=vss}
 T {second half of the stack; W=0.42 L=20 has no valid ss model} 340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=Msinkpc L=4 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 230 0 1 {name=l29 lab=vbpc}
-C {lab_pin.sym} 580 260 0 0 {name=l30 lab=vbn}
+C {sky130_fd_pr/nfet_01v8.sym} 600 260 0 0 {name=Minvn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 230 0 1 {name=l29 lab=bias_dis}
+C {lab_pin.sym} 580 260 0 0 {name=l30 lab=bias_en}
 C {lab_pin.sym} 620 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 620 260 0 1 {name=l32 lab=vss}
-T {N unit, 100 nA out of the vbpc stack} 640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=Mvbpc1 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {enable inverter, L=0.5 for low leakage} 640 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 260 0 0 {name=Minvp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 230 0 1 {name=l33 lab=vdd}
-C {lab_pin.sym} 880 260 0 0 {name=l34 lab=vbpc}
-C {lab_pin.sym} 920 290 0 1 {name=l35 lab=pcmid}
+C {lab_pin.sym} 880 260 0 0 {name=l34 lab=bias_en}
+C {lab_pin.sym} 920 290 0 1 {name=l35 lab=bias_dis}
 C {lab_pin.sym} 920 260 0 1 {name=l36 lab=vdd}
-T {weak diode stack, vbpc 0.23 to 0.26 V under vbp at the corners} 940 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=Mvbpc2 L=16 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 1 {name=l37 lab=pcmid}
-C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=vbpc}
-C {lab_pin.sym} 1220 290 0 1 {name=l39 lab=vbpc}
-C {lab_pin.sym} 1220 260 0 1 {name=l40 lab=vdd}
-T {second half of the stack} 1240 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Minvn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l41 lab=bias_dis}
-C {lab_pin.sym} -20 520 0 0 {name=l42 lab=bias_en}
+T {enable inverter} 940 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 260 0 0 {name=Moffn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l37 lab=vbn}
+C {lab_pin.sym} 1180 260 0 0 {name=l38 lab=bias_dis}
+C {lab_pin.sym} 1220 290 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1220 260 0 1 {name=l40 lab=vss}
+T {power-down clamp, pA when off} 1240 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Moffnc L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 1 {name=l41 lab=vbnc}
+C {lab_pin.sym} -20 520 0 0 {name=l42 lab=bias_dis}
 C {lab_pin.sym} 20 550 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 20 520 0 1 {name=l44 lab=vss}
-T {enable inverter, L=0.5 for low leakage} 40 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Minvp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {power-down clamp} 40 560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Moffp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 490 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 280 520 0 0 {name=l46 lab=bias_en}
-C {lab_pin.sym} 320 550 0 1 {name=l47 lab=bias_dis}
+C {lab_pin.sym} 320 550 0 1 {name=l47 lab=vbp}
 C {lab_pin.sym} 320 520 0 1 {name=l48 lab=vdd}
-T {enable inverter} 340 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=Moffn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 490 0 1 {name=l49 lab=vbn}
-C {lab_pin.sym} 580 520 0 0 {name=l50 lab=bias_dis}
-C {lab_pin.sym} 620 550 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 620 520 0 1 {name=l52 lab=vss}
-T {power-down clamp, pA when off} 640 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=Moffnc L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 490 0 1 {name=l53 lab=vbnc}
-C {lab_pin.sym} 880 520 0 0 {name=l54 lab=bias_dis}
-C {lab_pin.sym} 920 550 0 1 {name=l55 lab=vss}
-C {lab_pin.sym} 920 520 0 1 {name=l56 lab=vss}
-T {power-down clamp} 940 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=Moffp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1180 520 0 0 {name=l58 lab=bias_en}
-C {lab_pin.sym} 1220 550 0 1 {name=l59 lab=vbp}
-C {lab_pin.sym} 1220 520 0 1 {name=l60 lab=vdd}
-T {power-down clamp, pA when off} 1240 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=Moffpc L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l61 lab=vdd}
-C {lab_pin.sym} -20 780 0 0 {name=l62 lab=bias_en}
-C {lab_pin.sym} 20 810 0 1 {name=l63 lab=vbpc}
-C {lab_pin.sym} 20 780 0 1 {name=l64 lab=vdd}
-T {power-down clamp} 40 820 0 0 0.2 0.2 {}
-C {capa.sym} 300 780 0 0 {name=Cw1 value=20f m=1}
-C {lab_pin.sym} 300 750 0 1 {name=l65 lab=vbn}
-C {lab_pin.sym} 300 810 0 1 {name=l66 lab=vss}
-T {wire estimate} 340 820 0 0 0.2 0.2 {}
-C {capa.sym} 600 780 0 0 {name=Cw2 value=20f m=1}
-C {lab_pin.sym} 600 750 0 1 {name=l67 lab=vbp}
-C {lab_pin.sym} 600 810 0 1 {name=l68 lab=vss}
-T {wire estimate} 640 820 0 0 0.2 0.2 {}
-C {capa.sym} 900 780 0 0 {name=Cw3 value=20f m=1}
-C {lab_pin.sym} 900 750 0 1 {name=l69 lab=vbnc}
-C {lab_pin.sym} 900 810 0 1 {name=l70 lab=vss}
-T {wire estimate} 940 820 0 0 0.2 0.2 {}
-C {capa.sym} 1200 780 0 0 {name=Cw4 value=20f m=1}
-C {lab_pin.sym} 1200 750 0 1 {name=l71 lab=vbpc}
-C {lab_pin.sym} 1200 810 0 1 {name=l72 lab=vss}
-T {wire estimate} 1240 820 0 0 0.2 0.2 {}
+T {power-down clamp, pA when off} 340 560 0 0 0.2 0.2 {}
+C {capa.sym} 600 520 0 0 {name=Cw1 value=20f m=1}
+C {lab_pin.sym} 600 490 0 1 {name=l49 lab=vbn}
+C {lab_pin.sym} 600 550 0 1 {name=l50 lab=vss}
+T {wire estimate} 640 560 0 0 0.2 0.2 {}
+C {capa.sym} 900 520 0 0 {name=Cw2 value=20f m=1}
+C {lab_pin.sym} 900 490 0 1 {name=l51 lab=vbp}
+C {lab_pin.sym} 900 550 0 1 {name=l52 lab=vss}
+T {wire estimate} 940 560 0 0 0.2 0.2 {}
+C {capa.sym} 1200 520 0 0 {name=Cw3 value=20f m=1}
+C {lab_pin.sym} 1200 490 0 1 {name=l53 lab=vbnc}
+C {lab_pin.sym} 1200 550 0 1 {name=l54 lab=vss}
+T {wire estimate} 1240 560 0 0 0.2 0.2 {}

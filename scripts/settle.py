@@ -138,7 +138,7 @@ def measure(wakeup, periods=PERIODS):
     if excursion is not None and excursion >= start:
         raise MeasurementError(
             f"not settled: {wakeup.names[3]} is more than {BAND:.0%} from its final "
-            f"{final:.6g} A at {excursion * 1e6:.6g} us, inside the final window from "
+            f"{final:.6g} A at {excursion * 1e6:.6g} us, not before the final window from "
             f"{start * 1e6:.6g} to {end * 1e6:.6g} us")
     result = Settling(wakeup.path, request, start, end, final, excursion)
     last = "never" if excursion is None else f"at {excursion * 1e6:.6g} us"

@@ -13,7 +13,7 @@
 * the wake-up bench moves it to stand for the OTA's offset.
 .subckt conveyor_core_open vdd vss vref we out ibias bias_en connect swap
 + ota_out fol_gate regp cascp regn cascn ota_ref
-xbias vdd vss ibias bias_en vbn vbp vbnc vbpc bias
+xbias vdd vss ibias bias_en vbn vbp vbnc bias
 xota vdd vss ota_ref sense ota_out vbp vbnc bias_en ota
 xfollower vdd vss vref fol_gate sense we dp dn connect follower
 xmirror_p vdd vss dp out vbn vbp pa pb regp cascp bias_en mirror_p

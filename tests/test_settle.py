@@ -128,7 +128,7 @@ def test_never_settled_fails(capsys):
     assert code != 0
     assert out == ""
     assert "not settled" in err
-    assert "inside the final window from 350 to 550 us" in err
+    assert "not before the final window from 350 to 550 us" in err
 
 
 FILE_FAILURES = {

@@ -23,13 +23,12 @@ Xplatsource ibias platgate vddplat vddplat sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.
 * bias cell, enabled at 20 us
 Venable enable_src 0 PULSE(0 {vdd} 20u 2n 2n 1 2)
 Renable enable_src bias_en 500
-Xbias vddbias 0 ibias bias_en vbn vbp vbnc vbpc bias
+Xbias vddbias 0 ibias bias_en vbn vbp vbnc bias
 
 * gate loads of the OTA and mirrors, estimate
 Cloadn vbn 0 1p
 Cloadp vbp 0 1p
 Cloadnc vbnc 0 0.2p
-Cloadpc vbpc 0 0.2p
 
 * unit test devices
 Vnunit mid nunit 0
@@ -41,9 +40,6 @@ Xpunit punit vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58
 Vncasc mid ncascd 0
 Xncascode ncascd vbnc ncascs 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xncascsink ncascs vbn 0 0 sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vpcasc pcascd mid 0
-Xpcascode pcascd vbpc pcascs vdd sky130_fd_pr__pfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xpcascsource pcascs vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower sweep, drains at the mirror headroom limits
 Vsweepsense sweepsense 0 {vdd/2}
@@ -84,14 +80,10 @@ let half = v(vdd)[0]/2
 meas tran vbn_v avg v(vbn) from=145u to=150u
 meas tran vbp_v avg v(vbp) from=145u to=150u
 meas tran vbnc_v avg v(vbnc) from=145u to=150u
-meas tran vbpc_v avg v(vbpc) from=145u to=150u
 meas tran nunit_na avg i(Vnunit) from=145u to=150u
 meas tran punit_na avg i(Vpunit) from=145u to=150u
 meas tran ncasc_na avg i(Vncasc) from=145u to=150u
-meas tran pcasc_na avg i(Vpcasc) from=145u to=150u
 meas tran nsink_vds avg v(ncascs) from=145u to=150u
-let psource_drop = v(vdd) - v(pcascs)
-meas tran psource_vds avg psource_drop from=145u to=150u
 meas tran bias_cell_ua avg i(Vbiassup) from=145u to=150u
 meas tran ibias_na avg i(Vplatsup) from=145u to=150u
 meas tran pd_cell_pa avg i(Vbiassup) from=15u to=19.9u
@@ -100,39 +92,33 @@ meas tran pd_ibias_v find v(ibias) at=19.9u
 meas tran pd_vbn_v find v(vbn) at=19.9u
 meas tran pd_vbp_v find v(vbp) at=19.9u
 meas tran pd_vbnc_v find v(vbnc) at=19.9u
-meas tran pd_vbpc_v find v(vbpc) at=19.9u
 let vbnc_over_vbn = vbnc_v - vbn_v
-let vbp_over_vbpc = vbp_v - vbpc_v
 let nunit_na = nunit_na*1e9
 let punit_na = punit_na*1e9
 let ncasc_na = ncasc_na*1e9
-let pcasc_na = pcasc_na*1e9
 let ibias_na = -ibias_na*1e9
 let bias_cell_ua = -bias_cell_ua*1e6
 let bias_total_ua = bias_cell_ua + ibias_na*1e-3
 let pd_cell_pa = -pd_cell_pa*1e12
 let pd_platform_pa = -pd_platform_pa*1e12
 let pd_total_pa = pd_cell_pa + pd_platform_pa
-print vbn_v vbp_v vbnc_v vbpc_v vbnc_over_vbn vbp_over_vbpc
-print nunit_na punit_na ncasc_na pcasc_na nsink_vds psource_vds
+print vbn_v vbp_v vbnc_v vbnc_over_vbn
+print nunit_na punit_na ncasc_na nsink_vds
 print ibias_na bias_cell_ua bias_total_ua
-print pd_cell_pa pd_platform_pa pd_total_pa pd_ibias_v pd_vbn_v pd_vbp_v pd_vbnc_v pd_vbpc_v
+print pd_cell_pa pd_platform_pa pd_total_pa pd_ibias_v pd_vbn_v pd_vbp_v pd_vbnc_v
 
 * settling to 1 mV after bias_en rises at 20 us
 let vbn_band = vbn_v - 1m
 let vbnc_band = vbnc_v - 1m
 let vbp_band = vbp_v + 1m
-let vbpc_band = vbpc_v + 1m
 meas tran vbn_cross when v(vbn)=$&vbn_band cross=last
 meas tran vbnc_cross when v(vbnc)=$&vbnc_band cross=last
 meas tran vbp_cross when v(vbp)=$&vbp_band cross=last
-meas tran vbpc_cross when v(vbpc)=$&vbpc_band cross=last
 let vbn_settle_us = (vbn_cross - 20u)*1e6
 let vbnc_settle_us = (vbnc_cross - 20u)*1e6
 let vbp_settle_us = (vbp_cross - 20u)*1e6
-let vbpc_settle_us = (vbpc_cross - 20u)*1e6
-let bias_settle_us = larger(larger(vbn_settle_us, vbnc_settle_us), larger(vbp_settle_us, vbpc_settle_us))
-print vbn_settle_us vbnc_settle_us vbp_settle_us vbpc_settle_us bias_settle_us
+let bias_settle_us = larger(larger(vbn_settle_us, vbnc_settle_us), vbp_settle_us)
+print vbn_settle_us vbnc_settle_us vbp_settle_us bias_settle_us
 
 * follower logic leakage, connect low then high
 meas tran fol_static_low_pa avg i(Vfolsup) from=3u to=4.9u
