@@ -174,3 +174,12 @@ spike charges the PMOS mirror's input, and once that mirror idles its input retu
 its own pair only slowly, so the output creeps by 1.7 nA after the input has settled. A
 larger S_PRE resistor did not help. No fix is in place yet, and the case is on the list of
 open items.
+
+Found on reading the change again
+---------------------------------
+
+The noise bench drove its second swap state at 1 V instead of vdd, an undefined level at the
+swap driver's input, so the figure for that state was not sure to be the swapped phase. The
+bench now drives it at vdd, and the noise is unchanged at 9.0 to 10.6 pA (R11). The bias
+cell also made a PMOS cascode line, vbpc, that no block uses, at a cost of 100 nA. The line
+is gone, and the quiescent power fell from 5.18 uW (R5) to 5.00 uW (R11).

@@ -28,24 +28,26 @@ reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status | Run |
 |---|---|---|---|---|---|---|
-| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.29 to +0.13 % | -0.24 to +0.14 % | -0.71 to +0.11 % | met on the schematic | R5 |
-| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.16 to -0.01 % | -0.06 to -0.01 % | -0.28 to -0.05 % | met on the schematic | R5 |
-| Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA | at least 46 dB | 57.5 dB | 51.3 dB | 59.2 dB | met on the schematic | R5 |
-| Input-referred current noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 9.5 pA | 9.0 pA | 10.6 pA | met on the schematic | R5 |
-| Wake-up to 1 % of the final output at +-100 nA, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 144.6 us | 169.9 us | 175.1 us | met on the schematic | R5 |
-| Working-electrode excursion at the wake-up and power-down edges, cell at rest | within +-20 mV | -0.15 to +0.41 mV | -0.26 to +0.14 mV | -0.30 to +0.80 mV | met on the schematic | R5 |
-| Power-down supply current, reference source and three kit flops included | at most 20 nA | | | 3.7 nA (analog 1.6, logic 2.1) | met on the schematic | R5 |
-| Quiescent power, swap running, reference source included | at most 12 uW | 5.18 uW | | | met on the schematic | R5 |
-| Loop phase margin at +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.7 deg | 65.7 deg | 64.4 deg | met on the schematic | R5 |
-| Mirrors' regulation-loop phase margin at +-10 pA to +-350 nA | at least 45 deg | 66.5 deg | 70.5 deg | 62.3 deg | met on the schematic | R5 |
-| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -58.5 to +4.0 % | -61.9 to -17.3 % | -15.7 to +8.9 % | missed | R5 |
-| Input-referred current noise (stretch) | at most 8 pA | 9.5 pA | 9.0 pA | 10.6 pA | missed | R5 |
+| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.22 to +0.11 % | -0.18 to +0.13 % | -0.70 to +0.08 % | met on the schematic | R11 |
+| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.16 to -0.01 % | -0.06 to -0.01 % | -0.28 to -0.05 % | met on the schematic | R11 |
+| Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA | at least 46 dB | 57.5 dB | 51.3 dB | 59.2 dB | met on the schematic | R11 |
+| Input-referred current noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 9.5 pA | 9.0 pA | 10.6 pA | met on the schematic | R11 |
+| Wake-up to 1 % of the final output at +-100 nA, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 144.5 us | 169.9 us | 175.1 us | met on the schematic | R11 |
+| Working-electrode excursion at the wake-up and power-down edges, cell at rest | within +-20 mV | -0.15 to +0.41 mV | -0.26 to +0.14 mV | -0.30 to +0.80 mV | met on the schematic | R11 |
+| Power-down supply current, reference source and three kit flops included | at most 20 nA | | | 3.7 nA (analog 1.6, logic 2.1) | met on the schematic | R11 |
+| Quiescent power, swap running, reference source included | at most 12 uW | 5.00 uW | | | met on the schematic | R11 |
+| Loop phase margin at +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.7 deg | 65.7 deg | 64.4 deg | met on the schematic | R11 |
+| Mirrors' regulation-loop phase margin at +-10 pA to +-350 nA | at least 45 deg | 66.5 deg | 70.5 deg | 62.3 deg | met on the schematic | R11 |
+| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -58.5 to +4.0 % | -61.9 to -17.3 % | -15.7 to +8.9 % | missed | R11 |
+| Input-referred current noise (stretch) | at most 8 pA | 9.5 pA | 9.0 pA | 10.6 pA | missed | R11 |
 | Model against transistors, sequencer bench, reset test, flow slack and violations | | | | | not built yet | |
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff,
 1.98 V, 70 C, low R and C). At +100 nA and the main job's output voltage of 0.8 V, the gain
 error at tt is -0.007 %, and -0.16 % at -100 nA (run R6). The OTA output stays at least
 91 mV inside its swing limits (vdd - 0.2 V and 0.2 V) at +-350 nA, ss_cold (R5).
+Run R11, on commit 1c5f1fe, differs from R5 by a bias cell without its unused vbpc leg
+(100 nA less) and a noise bench whose second swap state is driven at vdd.
 
 The runs that the figures in this repository name:
 
@@ -61,7 +63,8 @@ The runs that the figures in this repository name:
 | R8 | `signoff sim` of every bench at ff_hot with vdd = 1.62 V, nominal devices, on the circuits of commit 0de3288: every binding row met | corner crossings |
 | R9 | `signoff sim` of every bench at ss_cold with 70 C, nominal devices, on the circuits of commit 0de3288: every binding row met | corner crossings |
 | R10 | `signoff sim` of every bench at two added corners, ss with low R and C (1.62 V, 0 C) and ff with high R and C (1.98 V, 70 C), in a scratch copy whose configuration adds them, on the circuits of commit 0de3288: every binding row met but the wake-up, 202.0 us at ff with high R and C | `signoff/pending` |
-| R7 | `.ci/run` in a fresh clone of commit fbd260d beside a read-only copy of the shared folder, with an empty HOME: 63 tests passed, `SIGNOFF OPEN` with every binding transistor row met and the planted fault caught, 2 min 45 s | closing check |
+| R7 | `.ci/run` in a fresh clone of commit fbd260d beside a read-only copy of the shared folder, with an empty HOME: 63 tests passed, `SIGNOFF OPEN` with every binding transistor row met and the planted fault caught, 2 min 45 s | closing check of the first cut |
+| R11 | `.ci/run` in a fresh clone of commit 1c5f1fe beside a read-only copy of the shared folder, with an empty HOME: 63 tests passed, `SIGNOFF OPEN` with every binding transistor row met and the planted fault caught, 2 min 36 s | this table |
 
 ## Running it
 
