@@ -3,14 +3,19 @@
 CELLS := bias ota follower mirror_n_core mirror_n_amp mirror_p_core mirror_p_amp swap_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := mirror_n_core mirror_p_core
+GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GAIN_RUNS := build/signoff/conveyor.sim.gain/spec/gain
 
-.PHONY: all netlists test pytest signoff gain clean
+.PHONY: all netlists layouts test pytest signoff gain clean
 
-all: netlists
+all: netlists layouts
 
 netlists: $(NETLISTS)
+
+layouts: $(GDS)
 
 # Netlist one leaf cell
 # xschem needs $HOME/.xschem, and runs started together need the in-memory undo store.
@@ -19,12 +24,20 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# Draw one cell
+# Each script places the kit's device generators, paints its wires and writes CELL.gds in
+# the folder that Magic runs in.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "Magic wrote no GDS for $<"; exit 1; }
+
 test: pytest signoff
 
 pytest: netlists
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layouts
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Main job: gain error at +-100 nA, typical corner, and a plot of one run
