@@ -1,6 +1,6 @@
 # Current conveyor build
 
-CELLS := bias ota follower mirror_n_core mirror_n_amp mirror_p_core mirror_p_amp swap_driver
+CELLS := bias ota follower standing_source mirror_n_core mirror_n_amp mirror_p_core mirror_p_amp swap_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

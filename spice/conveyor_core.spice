@@ -3,6 +3,7 @@
 .include ../build/netlist/bias.spice
 .include ../build/netlist/ota.spice
 .include ../build/netlist/follower.spice
+.include ../build/netlist/standing_source.spice
 .include mirrors.spice
 .include ../build/netlist/swap_driver.spice
 
@@ -15,6 +16,7 @@
 xbias vdd vss ibias bias_en vbn vbp vbnc bias
 xota vdd vss ota_ref sense ota_out vbp vbnc bias_en ota
 xfollower vdd vss vref fol_gate sense we dp dn connect follower
+xstanding vdd vss vref dp dn vbn vbp bias_en standing_source
 xmirror_p vdd vss dp out vbn vbp pa pb regp cascp bias_en mirror_p
 xmirror_n vdd vss dn out vbn vbp na nb regn cascn bias_en mirror_n
 xswap vdd vss swap na nb pa pb swap_driver
