@@ -1,15 +1,15 @@
 # Current conveyor build
 
-CELLS := bias ota follower standing_source mirror_n_core mirror_n_amp mirror_p_core mirror_p_amp swap_driver
+CELLS := bias ota follower standing_source mirror_n mirror_p swap_driver
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := mirror_n_core mirror_p_core
+LAYOUTS := mirror_n mirror_p swap_driver
 GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GAIN_RUNS := build/signoff/conveyor.sim.gain/spec/gain
 
-.PHONY: all netlists layouts test pytest signoff gain clean
+.PHONY: all netlists layouts pictures test pytest signoff gain clean
 
 all: netlists layouts
 
@@ -31,6 +31,12 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "Magic wrote no GDS for $<"; exit 1; }
+
+# Pictures of the drawn cells for the documents
+pictures: layouts
+	@for cell in $(LAYOUTS); do \
+	  LAYOUT_GDS=build/layout/$$cell.gds LAYOUT_PNG=doc/$$cell.png klayout -zz -r scripts/layout_png.py || exit 1; \
+	done
 
 test: pytest signoff
 

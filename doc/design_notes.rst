@@ -168,12 +168,54 @@ Wake-up at ff with high R and C
 -------------------------------
 
 At the crossing of ff transistors with high-value passives (1.98 V, 70 C), -100 nA and a
-+3 mV OTA offset, the wake-up took 202.0 us (R10). The offset leaves sense 3 mV from we
-before the connection, so closing S_WE drives a +310 nA spike through R_iso and Mn. The
-spike charges the PMOS mirror's input, and once that mirror idles its input returns through
-its own pair only slowly, so the output creeps by 1.7 nA after the input has settled. A
-larger S_PRE resistor did not help. No fix is in place yet, and the case is on the list of
-open items.
++3 mV OTA offset, the wake-up took 202.0 us (R10), and 202.6 us at 1.62 V (R12). The
+offset leaves sense 3 mV from we before the connection, so closing S_WE drives a +310 nA
+spike through R_iso and Mn into the PMOS mirror. Once that mirror idles, its input has no
+current but its own pair's, which charges the pair's gate capacitance (about 2 pF) towards
+vdd. The pair's current then falls only as C n U_T / t, so the output crept by 1.5 nA from
+200 to 500 us while the input had settled. A larger S_PRE resistor did not help (204.0 us).
+
+Both mirrors now carry a standing current of 4 to 8 nA that leaves the PMOS mirror's input
+and enters the NMOS mirror's input through one floating stack (cell standing_source, an LVT
+NMOS and PMOS joined at their sources, biased from a replica that sits at vref). Both
+mirrors copy the same current, so it cancels at the output, and its noise cancels too. The
+idle mirror's input now settles with a time constant of C n U_T / I, about 15 us. The
+wake-up at that corner reads 146.3 us, and 157.5 us worst at every corner (R12). The
+standing current also moved the worst nominal gain error from -0.28 to -0.09 % (R12).
+
+Power-down leakage of the standing source
+-----------------------------------------
+
+The first standing source raised the power-down current at ff_hot from 3.7 to 6.0 nA
+(R12). Its LVT replicas, clamped off with vref across them, leaked 1 to 2 nA each. The
+replicas now reach vref through LVT switches that open in power-down, and the PMOS switch is
+4 um long, because at 0.5 um it still leaked 1.3 nA. The power-down current is 3.9 nA
+(R12).
+
+Output offset at zero input
+---------------------------
+
+At ff_hot with no cell current the output reads +58 pA with the standing current (R12),
+against +82 pA without it at the operating point. Probing each mirror's input and output
+current in the transient showed two parts. With the swap held in one phase, the PMOS mirror
+copies its 5.5 nA 0.37 % high (+21 pA). At ff, 70 C the LVT pair needs only 89 mV of
+Vsg at 5.5 nA, and its drain can sit no further from vdd than that, because the input
+cascode runs from the pair's drain to its gate. The pair is then below saturation, and the
+2.1 mV that the regulation amplifier leaves between drain_in and drain_out becomes a 0.4 %
+error (the mirror's block bench with the swap held, R12). At 100 nA the same mirror is
+0.01 % off. A higher Vsg at low current (a narrower or standard-Vt pair) costs the headroom
+that Mn needs at 350 nA, ss_cold. With the
+swap running at 10 kHz, another +33 pA appears, and at 5 kHz half of it, so it is charge
+that each swap edge moves into the PMOS mirror's input side. A doubled standing current
+gave +54 pA (R12) and was not kept. The offset row and the +-1 nA row stay open at ff_hot.
+
+Drawing the mirror's core alone
+-------------------------------
+
+The first drawn cut covered only each mirror's core (critical pair, crossbar, cascodes and
+matching capacitors), with the regulation amplifier as a schematic leaf. signoff fails a
+block row whose bench uses a cell with no layout, so the mirror row could not pass. Each
+mirror and the swap driver are now drawn whole.
 
 Found on reading the change again
 ---------------------------------

@@ -75,8 +75,8 @@ def is_number(text):
     return True
 
 
-def read_gain_data(path, columns=COLUMNS):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_table(path, columns):
+    """Return the header names, line numbers and values of a wrdata table, a row per sample."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path} not found")
     try:
@@ -133,6 +133,12 @@ def read_gain_data(path, columns=COLUMNS):
             f"{path} line {lines[index]}: time is not increasing "
             f"({table[index, 0]:.9g} s after {table[index - 1, 0]:.9g} s)")
 
+    return names, lines, table
+
+
+def read_gain_data(path, columns=COLUMNS):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    names, lines, table = read_table(path, columns)
     return Record(path, names, lines, *table.T)
 
 

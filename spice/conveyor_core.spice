@@ -4,7 +4,8 @@
 .include ../build/netlist/ota.spice
 .include ../build/netlist/follower.spice
 .include ../build/netlist/standing_source.spice
-.include mirrors.spice
+.include ../build/netlist/mirror_n.spice
+.include ../build/netlist/mirror_p.spice
 .include ../build/netlist/swap_driver.spice
 
 * Core with its loops and the OTA's reference brought out

@@ -1,6 +1,7 @@
 Mirrors and swap driver block bench
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../spice/mirrors.spice
+.include ../../build/netlist/mirror_n.spice
+.include ../../build/netlist/mirror_p.spice
 .include ../../build/netlist/swap_driver.spice
 
 * Change the .lib section, vdd and .temp together for the ss (1.62 V, 0 C) and ff (1.98 V, 70 C) runs.

@@ -5,6 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 
@@ -17,6 +19,38 @@ GAIN_STEP = 2e-6
 GAIN_CUT = ripple.SETTLE + 10.5 * ripple.HALF
 WAKEUP_CUT = 430e-6
 GARBLED_ROW = 300
+
+# Offset and crossing records
+SWAP_START = 200e-6
+LOBE = 0.1e-6
+LOBE_DELAY = 0.1e-6
+RASTER = 1e-12
+
+OFFSET_HEADER = "time v(swap) i(vsense_in) i(vsense_out)"
+OFFSET = 37.5e-12
+OFFSET_INPUT = 4e-12
+OFFSET_RIPPLE = 40e-12
+OFFSET_TAIL = 500e-12
+OFFSET_TAIL_END = 1.8e-3
+OFFSET_STOP = 3001e-6
+OFFSET_CUT = 2925e-6
+
+CROSSING_HEADER = "time v(swap) i(vsense_in) i(vsense_out) i(vprogram)"
+CROSSING_START = 20e-9
+CROSSING_RAMP = 1e-3
+CROSSING_SPAN = 4e-3
+CROSSING_STOP = 5101e-6
+CROSSING_CUT = 4.5e-3
+BAND = 0.3e-9
+STALL = 200e-6
+CATCH_UP = 100e-6
+WORST = 1.5e-9
+RUNNER_UP = -1.2e-9
+BUMPS = ((3.1e-3, WORST), (4.0e-3, RUNNER_UP))
+ERROR_RIPPLE = 0.2e-9
+EARLY_ERROR = 5e-9
+EARLY_END = 500e-6
+DECOY = 0.4e-9
 
 
 def progress(message):
@@ -43,6 +77,121 @@ def garble(text, row):
     head, last = lines[row].rsplit(" ", 1)
     lines[row] = f"{head} {last.replace('e', 'x')}"
     return "\n".join(lines) + "\n"
+
+
+def swap_corners(edges, stop, vdd):
+    """Return the corners of a swap phase that starts low and toggles at each edge."""
+    times = [0.0]
+    levels = [0.0]
+    for k, edge in enumerate(edges):
+        before, after = (0.0, vdd) if k % 2 == 0 else (vdd, 0.0)
+        times += [edge - ripple.EDGE / 2, edge + ripple.EDGE / 2]
+        levels += [before, after]
+    return np.array(times + [stop]), np.array(levels + [levels[-1]])
+
+
+def glitch_corners(edges, stop):
+    """Return the corners of a glitch of two opposite triangles after each edge, zero net."""
+    times = [0.0]
+    shape = [0.0]
+    for edge in edges:
+        for number, bump in enumerate((0.0, 1.0, 0.0, -1.0, 0.0)):
+            times.append(edge + LOBE_DELAY + number * LOBE)
+            shape.append(bump)
+    return np.array(times + [stop]), np.array(shape + [0.0])
+
+
+def sample_times(stop, step, *corners):
+    # Merge on a 1 ps raster, because corners 2 ns apart would repeat in a table of 9 digits
+    times = np.concatenate([np.arange(0.0, stop, step), [stop], *corners])
+    times = times[(times >= 0.0) & (times <= stop)]
+    return np.unique(np.round(times / RASTER) * RASTER)
+
+
+def offset_record(offset=OFFSET, input_level=OFFSET_INPUT, vdd=1.8, stop=OFFSET_STOP,
+                  step=5e-6):
+    """Return (time, swap, iin, iout) of a zero-current record with a known output mean.
+
+    Over the last eight whole swap periods the output averages offset and the electrode
+    current input_level. The output carries a swap ripple of +-OFFSET_RIPPLE and a glitch
+    of zero net charge at each edge, and both currents a tail that ends at 1.8 ms.
+    """
+    edges = np.arange(SWAP_START, stop, ripple.HALF)
+    swap_time, swap_level = swap_corners(edges, stop, vdd)
+    glitch_time, glitch_shape = glitch_corners(edges, stop)
+    tail_time = np.array([0.0, OFFSET_TAIL_END, stop])
+    time = sample_times(stop, step, swap_time, glitch_time, tail_time)
+
+    swap = np.interp(time, swap_time, swap_level)
+    phase = 2.0 * swap / vdd - 1.0
+    tail = np.interp(time, tail_time, [1.0, 0.0, 0.0])
+    glitch = np.interp(time, glitch_time, glitch_shape)
+    iin = input_level + 0.6 * OFFSET_TAIL * tail + 0.1e-9 * glitch
+    iout = offset + OFFSET_RIPPLE * phase + OFFSET_TAIL * tail + 20e-9 * glitch
+    return time, swap, iin, iout
+
+
+def half_period_levels(edges, bumps, early=EARLY_ERROR):
+    """Return an error level for each half period, from the edge that starts it.
+
+    Each bump holds its value for the two half periods from its time, so exactly one whole
+    period averages the full value. Half periods before EARLY_END carry early.
+    """
+    levels = np.where(edges < EARLY_END, early, 0.0)
+    for start, value in bumps:
+        held = (edges > start - ripple.HALF / 4) & (edges < start + 1.75 * ripple.HALF)
+        levels[held] += value
+    return levels
+
+
+def crossing_record(start=CROSSING_START, bumps=BUMPS, stall=STALL, vdd=1.8,
+                    stop=CROSSING_STOP, step=20e-6, decoy=DECOY):
+    """Return (time, swap, iin, iout, iprog) of a cell current ramped through zero.
+
+    The programmed current ramps from start to -start over CROSSING_SPAN. The electrode
+    current follows it, but crosses the band of +-BAND in stall instead of its ideal 60 us,
+    and then catches up in CATCH_UP. The output is the programmed current plus the bumps
+    and a swap ripple of +-ERROR_RIPPLE. Both currents carry a glitch of zero net charge
+    after each edge, which on the electrode current dips into the band at the edge before
+    the stall.
+    """
+    edges = np.arange(SWAP_START, stop, ripple.HALF)
+    swap_time, swap_level = swap_corners(edges, stop, vdd)
+    glitch_time, glitch_shape = glitch_corners(edges, stop)
+
+    # Place the ramp and the stall
+    ramp_end = CROSSING_RAMP + CROSSING_SPAN
+    sign = np.sign(start)
+    enter = CROSSING_RAMP + CROSSING_SPAN * (start - sign * BAND) / (2.0 * start)
+    leave = enter + stall
+    caught = leave + CATCH_UP
+    program_time = np.array([0.0, CROSSING_RAMP, ramp_end, stop])
+    program_level = np.array([start, start, -start, -start])
+    electrode_time = np.array([0.0, CROSSING_RAMP, enter, leave, caught, ramp_end, stop])
+    electrode_level = np.array([start, start, sign * BAND, -sign * BAND,
+                                np.interp(caught, program_time, program_level), -start, -start])
+
+    # Step the error at the edges
+    levels = half_period_levels(edges, bumps)
+    error_time = [0.0]
+    error_level = [0.0]
+    previous = 0.0
+    for edge, level in zip(edges, levels):
+        error_time += [edge - ripple.EDGE / 2, edge + ripple.EDGE / 2]
+        error_level += [previous, level]
+        previous = level
+    error_time = np.array(error_time + [stop])
+    error_level = np.array(error_level + [previous])
+
+    time = sample_times(stop, step, swap_time, glitch_time, program_time, electrode_time)
+    swap = np.interp(time, swap_time, swap_level)
+    phase = 2.0 * swap / vdd - 1.0
+    glitch = np.interp(time, glitch_time, glitch_shape)
+    iprog = np.interp(time, program_time, program_level)
+    iin = np.interp(time, electrode_time, electrode_level) + decoy * glitch
+    iout = (iprog + np.interp(time, error_time, error_level) + ERROR_RIPPLE * phase
+            + 15e-9 * glitch)
+    return time, swap, iin, iout, iprog
 
 
 def gain_cases():
@@ -77,6 +226,34 @@ def wakeup_cases():
     }
 
 
+def offset_cases():
+    header = OFFSET_HEADER
+    positive = offset_record()
+    return {
+        "offset_pos.dat": table(positive, header),
+        "offset_neg.dat": table(offset_record(offset=-OFFSET, input_level=-OFFSET_INPUT), header),
+        "offset_truncated.dat": cut(positive, header, OFFSET_CUT),
+        "offset_garbled.dat": garble(table(positive, header), GARBLED_ROW),
+        "offset_missing_column.dat": drop_column(positive, header, 2),
+        "offset_empty.dat": "",
+    }
+
+
+def crossing_cases():
+    header = CROSSING_HEADER
+    falling = crossing_record()
+    rising = crossing_record(start=-CROSSING_START,
+                             bumps=[(time, -value) for time, value in BUMPS])
+    return {
+        "crossing_falling.dat": table(falling, header),
+        "crossing_rising.dat": table(rising, header),
+        "crossing_truncated.dat": cut(falling, header, CROSSING_CUT),
+        "crossing_garbled.dat": garble(table(falling, header), GARBLED_ROW),
+        "crossing_missing_column.dat": drop_column(falling, header, 4),
+        "crossing_empty.dat": "",
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the measurement scripts' test inputs.")
     parser.add_argument("--out", default=str(HERE), metavar="DIR",
@@ -86,7 +263,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write every case
-    cases = {**gain_cases(), **wakeup_cases()}
+    cases = {**gain_cases(), **wakeup_cases(), **offset_cases(), **crossing_cases()}
     for name, text in cases.items():
         path = folder / name
         path.write_text(text, encoding="ascii", newline="\n")
