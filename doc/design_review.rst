@@ -26,7 +26,7 @@ First review
      - Critical pairs of 144 um² (pfet_01v8_lvt, 24/6) and 40 um² (nfet_01v8_lvt, 4/10), each
        device its own instance, for sigma(x) of at most 4 % with the kit's own constants.
      - gain_error, 10 samples, three corners, both signs, both output voltages.
-       Met on the schematic in R5: -0.71 to +0.14 % over every sample, worst at ff_hot, -100 nA. The mirrors are not drawn yet.
+       Met with both mirrors drawn and extracted in R13: -0.24 to +0.19 % over every sample, worst at ff_hot, -100 nA (R5 on the schematic: -0.71 to +0.14 %). Each pair is drawn as four equal fingers in A B B A with dummies.
    * - DR2
      - serious
      - An unloaded folded cascode gives 70 to 85 dB, which puts the output pole low and the
@@ -46,7 +46,7 @@ First review
        R_iso is 5 kOhm, so tau = (R_iso + Ron + Rs) Cdl is about 7.6 us at ss_cold (computed
        from R_iso and Ron of the follower block bench at ss, R2, with R_iso halved), and the
        bench blanks 2 us after each swap edge.
-     - wakeup_time, both signs, both clock phases of the request. Met in R5: 175.1 us worst (ff_hot).
+     - wakeup_time, both signs, both clock phases of the request. Met in R5: 175.1 us worst (ff_hot), and 160.0 us worst at four corners in R13.
    * - DR4
      - serious
      - Five flops and a clock gate leak 12 to 23 nA at ff, 70 C, and steering ibias to vss
@@ -126,3 +126,90 @@ Second review
      - The wakeup bench measures the whole wake-up, crossing included, with the OTA's
        reference moved by 0 and +-3 mV (three sigma of its input pair).
      - wakeup_time. The case held: with +-3 mV of offset the wake-up at ss_cold took 209.7 us (R0). Halving R_iso and keeping the idle mirrors' loops settled brought it to 169.9 us (R5), met.
+
+Review of the second and third release plans
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - DR10
+     - serious
+     - The planted fault half_width_pair edits the PMOS mirror's schematic alone. Once the
+       mirror is drawn, every row simulates its extraction and a configuration of kind
+       models runs no LVS, so the fault is never simulated.
+     - The fault halves one finger of the critical pair in both the schematic and the layout
+       script, and its build remakes the netlists and the layouts.
+     - The [[fault]] entry of the conveyor's configuration on function_typical, with both
+       mirrors extracted. Caught in R13: the conveyor's function_typical row fails with the slip in both views and both mirrors extracted, and the mirror_p configuration's copy_error row reads +3.6 % under it.
+   * - DR11
+     - serious
+     - The model's mirror equation swaps the mirrors and the sign, and its electrode
+       potential differs from the transistors' by up to 2.3 mV, which reads as 0.9 to 2.9 %.
+     - The model is not built in this release.
+     - Listed as open (model).
+   * - DR12
+     - serious
+     - The wake-up misses 200 us at ff, 70 C with high R and C (202.0 us at 1.98 V, 202.6 us
+       at 1.62 V), because the idle PMOS mirror's input returns slowly after the connection
+       spike.
+     - A floating standing current of 4 to 8 nA runs through both mirrors' inputs, so the
+       idle mirror settles in about 15 us. The case is a fourth corner of the configuration
+       (ff, 1.62 V, 70 C, high R and C), with a row at 1.98 V there.
+     - wakeup_time at four corners, wakeup_time_high_rc_high_supply. Met in R13: 160.0 us worst (ss_cold), 146.3 us at the fourth corner and 145.5 us there at 1.98 V.
+   * - DR13
+     - serious
+     - If the routed sequencer netlist came from the flow bench, the other benches would find
+       no file in a fresh clone.
+     - The sequencer is not built in this release. Its flow will run from the Makefile ahead
+       of signoff.
+     - Listed as open (sequencer_netlist).
+
+Cases from a reading of the first release
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - RC1
+     - serious
+     - Wake-up at ff with high R and C misses at both supplies (202.0 us at 1.98 V, 202.6 us
+       at 1.62 V, -100 nA, +3 mV OTA offset). The output creeps by 1.5 nA from 200 to
+       500 us while the input has settled.
+     - As DR12: the standing current through both mirrors, and the fourth corner.
+     - wakeup_time, wakeup_time_high_rc_high_supply. Met in R13, as DR12.
+   * - RC2
+     - moderate
+     - At ff_hot with zero cell current the output reads +82 pA, so the +-1 nA row reads
+       -12.9 and +7.8 % even with 2 ms of settling.
+     - The offset bench and its stretch row (at most 50 pA) at every corner. The gain bench
+       settles 2 ms longer below 5 nA. Attempts: the standing current (+58 pA), a doubled
+       standing current (+54 pA, not kept). The rest is the PMOS pair below saturation at
+       low current at ff, 70 C, and charge that the swap edges move.
+     - offset_stretch, gain_error_1na. The ±1 nA row is met at tt and ss_cold and misses at ff_hot (-7.7 to +6.8 %), and the offset reads +70.2 pA at ff_hot (R13). Both stay on the list of open items with their attempts.
+   * - RC3
+     - moderate
+     - A ramp of the cell current through zero stalls at the class-B crossing, and the
+       error of the output averaged over one swap period reaches 1.4 to 1.6 nA.
+     - The crossing bench ramps the cell current from +20 to -20 nA over 4 ms and prints the
+       worst per-period error and the stall time for the datasheet, with no limit.
+     - crossing_error, crossing_stall. Measured in R13: 1.90 nA and 180.5 us at tt, 2.93 nA and 295.5 us at ss_cold, 0.56 nA and 61.0 us at ff_hot.
+   * - RC4
+     - moderate
+     - Crossings of the specification's ranges not yet run: ss at 1.98 V and 0 C with high R
+       and C, ff at 1.62 V and 0 C with low R and C, tt with high and with low R and C, and
+       the fourth corner.
+     - Run once outside CI, every transistor bench and each block's shortest bench.
+     - R14 and R13 (the fourth corner). Every binding row met at every crossing, nominal devices, drawn cells extracted: worst wake-up 159.2 us, worst loop margin 60.5 degrees (ff, 1.62 V, 0 C).
