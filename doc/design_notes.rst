@@ -217,6 +217,16 @@ matching capacitors), with the regulation amplifier as a schematic leaf. signoff
 block row whose bench uses a cell with no layout, so the mirror row could not pass. Each
 mirror and the swap driver are now drawn whole.
 
+From schematic to extraction
+----------------------------
+
+With both mirrors and the swap driver simulated from their extracted layouts (R13) against
+their schematics (R12, nominal devices, same circuits), the worst nominal gain error moved
+from -0.09 to -0.11 % (ff_hot, -100 nA), the worst loop margin from 63.7 to 63.8 degrees,
+the worst mirror loop margin from 62.5 to 60.5 degrees (ff_hot, 350 nA), and the worst
+wake-up from 157.5 to 160.0 us (ss_cold). The output offset at ff_hot rose from +57 to
++70 pA, because the wiring adds to the charge that each swap edge moves.
+
 Found on reading the change again
 ---------------------------------
 

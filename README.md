@@ -60,8 +60,8 @@ Magic), LVS and extraction, and one row on the mirror with the swap driver alone
 
 | Cell | Size | Area | Copy error at 100 nA, 10 samples, three corners (limit +-1.5 %) | Run |
 |---|---|---|---|---|
-| mirror_p | 43.73 x 42.08 um | 1840 um² | MIRROR_P_ROW | R15 |
-| mirror_n | 24.16 x 48.67 um | 1176 um² | MIRROR_N_ROW | R15 |
+| mirror_p | 43.73 x 42.08 um | 1840 um² | -0.10 to +0.16 %, worst at ss_cold | R15 |
+| mirror_n | 24.16 x 48.67 um | 1176 um² | -0.31 to +0.08 %, worst at ss_cold | R15 |
 | swap_driver | 42.66 x 7.03 um | 300 um² | checked in both configurations | R15 |
 
 ![PMOS mirror](doc/mirror_p.png)
@@ -113,7 +113,7 @@ The runs that the figures in this repository name:
 | R12 | `signoff sim` on single benches at one to four corners, and scratch probe decks (standing current, mirror currents, swap held or at 5 kHz, the PMOS mirror's block bench with the swap held), on the schematic mirrors of commits a9ed679 to 49cb226 and their working copies | design notes, design review |
 | R13 | `signoff run signoff/conveyor.toml` on commit 475343d (both mirrors and the swap driver extracted), 4 min 55 s on 8 cores: every binding transistor row met at four corners, the planted circuit fault caught | these tables, `signoff/pending`, design review |
 | R14 | `signoff sim` of every transistor bench and each block's bench, nominal devices, at four crossings in a scratch configuration that adds them, on the circuits of commit 475343d | corner crossings |
-| R15 | CLOSING_RUN | drawn cells |
+| R15 | `.ci/run` in a fresh clone of commit 57c7705 beside a read-only copy of the shared folder, with an empty HOME: 100 tests passed; `SIGNOFF OPEN` on the conveyor with every binding transistor row met at four corners and the planted circuit fault caught; `SIGNOFF PASS` on mirror_n, with the planted layout fault caught by its LVS, and on mirror_p; 5 min 28 s on 8 cores | drawn cells, closing check |
 
 ## Running it
 
