@@ -171,17 +171,19 @@ At the crossing of ff transistors with high-value passives (1.98 V, 70 C), -100 
 +3 mV OTA offset, the wake-up took 202.0 us (R10), and 202.6 us at 1.62 V (R12). The
 offset leaves sense 3 mV from we before the connection, so closing S_WE drives a +310 nA
 spike through R_iso and Mn into the PMOS mirror. Once that mirror idles, its input has no
-current but its own pair's, which charges the pair's gate capacitance (about 2 pF) towards
-vdd. The pair's current then falls only as C n U_T / t, so the output crept by 1.5 nA from
+current but its own pair's, which charges the pair's gate capacitance towards vdd (about
+2 pF, estimated from the creep). The pair's current then falls only as C n U_T / t, so the output crept by 1.5 nA from
 200 to 500 us while the input had settled. A larger S_PRE resistor did not help (204.0 us).
 
 Both mirrors now carry a standing current of 4 to 8 nA that leaves the PMOS mirror's input
 and enters the NMOS mirror's input through one floating stack (cell standing_source, an LVT
 NMOS and PMOS joined at their sources, biased from a replica that sits at vref). Both
 mirrors copy the same current, so it cancels at the output, and its noise cancels too. The
-idle mirror's input now settles with a time constant of C n U_T / I, about 15 us. The
+idle mirror's input now settles with a time constant of C n U_T / I, about 15 us with 2 pF
+and 5 nA. The
 wake-up at that corner reads 146.3 us, and 157.5 us worst at every corner (R12). The
-standing current also moved the worst nominal gain error from -0.28 to -0.09 % (R12).
+standing current also moved the worst nominal gain error from -0.28 % (R11) to -0.09 %
+(R12).
 
 Power-down leakage of the standing source
 -----------------------------------------
@@ -196,7 +198,8 @@ Output offset at zero input
 ---------------------------
 
 At ff_hot with no cell current the output reads +58 pA with the standing current (R12),
-against +82 pA without it at the operating point. Probing each mirror's input and output
+against +82 pA without it at the operating point (read outside this project's runs, from the
+first release). Probing each mirror's input and output
 current in the transient showed two parts. With the swap held in one phase, the PMOS mirror
 copies its 5.5 nA 0.37 % high (+21 pA). At ff, 70 C the LVT pair needs only 89 mV of
 Vsg at 5.5 nA, and its drain can sit no further from vdd than that, because the input
@@ -204,9 +207,10 @@ cascode runs from the pair's drain to its gate. The pair is then below saturatio
 2.1 mV that the regulation amplifier leaves between drain_in and drain_out becomes a 0.4 %
 error (the mirror's block bench with the swap held, R12). At 100 nA the same mirror is
 0.01 % off. A higher Vsg at low current (a narrower or standard-Vt pair) costs the headroom
-that Mn needs at 350 nA, ss_cold. With the
-swap running at 10 kHz, another +33 pA appears, and at 5 kHz half of it, so it is charge
-that each swap edge moves into the PMOS mirror's input side. A doubled standing current
+that Mn needs at 350 nA, ss_cold. With the swap held the whole output reads +25 pA, with
+the swap at 10 kHz +58 pA and at 5 kHz +41 pA, so about 33 pA scales with the swap rate.
+It is charge that each swap edge moves into the PMOS mirror's input side, where the
+mirror's input current grows by that much while the NMOS mirror's does not. A doubled standing current
 gave +54 pA (R12) and was not kept. The offset row and the +-1 nA row stay open at ff_hot.
 
 Drawing the mirror's core alone
@@ -225,7 +229,7 @@ their schematics (R12, nominal devices, same circuits), the worst nominal gain e
 from -0.09 to -0.11 % (ff_hot, -100 nA), the worst loop margin from 63.7 to 63.8 degrees,
 the worst mirror loop margin from 62.5 to 60.5 degrees (ff_hot, 350 nA), and the worst
 wake-up from 157.5 to 160.0 us (ss_cold). The output offset at ff_hot rose from +57 to
-+70 pA, because the wiring adds to the charge that each swap edge moves.
++70 pA. Its parts were not measured again on the extraction.
 
 Found on reading the change again
 ---------------------------------

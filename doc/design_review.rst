@@ -147,7 +147,7 @@ Review of the second and third release plans
      - The fault halves one finger of the critical pair in both the schematic and the layout
        script, and its build remakes the netlists and the layouts.
      - The [[fault]] entry of the conveyor's configuration on function_typical, with both
-       mirrors extracted. Caught in R13: the conveyor's function_typical row fails with the slip in both views and both mirrors extracted, and the mirror_p configuration's copy_error row reads +3.6 % under it.
+       mirrors extracted. Caught in R13: the conveyor's function_typical row fails with the slip in both views and both mirrors extracted, and in a scratch copy of the tree, run while drawing, the mirror_p configuration's copy_error row read +3.55 to +3.59 % under it with nominal devices.
    * - DR11
      - serious
      - The model's mirror equation swaps the mirrors and the sign, and its electrode
@@ -160,7 +160,7 @@ Review of the second and third release plans
        at 1.62 V), because the idle PMOS mirror's input returns slowly after the connection
        spike.
      - A floating standing current of 4 to 8 nA runs through both mirrors' inputs, so the
-       idle mirror settles in about 15 us. The case is a fourth corner of the configuration
+       idle mirror settles in about 15 us (computed with 2 pF and 5 nA). The case is a fourth corner of the configuration
        (ff, 1.62 V, 70 C, high R and C), with a row at 1.98 V there.
      - wakeup_time at four corners, wakeup_time_high_rc_high_supply. Met in R13: 160.0 us worst (ss_cold), 146.3 us at the fourth corner and 145.5 us there at 1.98 V.
    * - DR13
@@ -195,8 +195,8 @@ Cases from a reading of the first release
      - At ff_hot with zero cell current the output reads +82 pA, so the +-1 nA row reads
        -12.9 and +7.8 % even with 2 ms of settling.
      - The offset bench and its stretch row (at most 50 pA) at every corner. The gain bench
-       settles 2 ms longer below 5 nA. Attempts: the standing current (+58 pA), a doubled
-       standing current (+54 pA, not kept). The rest is the PMOS pair below saturation at
+       settles 2 ms longer below 5 nA. Attempts on the schematic (R12): the standing current
+       (+58 pA), a doubled standing current (+54 pA, not kept). The rest is the PMOS pair below saturation at
        low current at ff, 70 C, and charge that the swap edges move.
      - offset_stretch, gain_error_1na. The ±1 nA row is met at tt and ss_cold and misses at ff_hot (-7.7 to +6.8 %), and the offset reads +70.2 pA at ff_hot (R13). Both stay on the list of open items with their attempts.
    * - RC3

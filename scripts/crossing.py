@@ -9,7 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from settle import blanked
-from swap_average import MeasurementError, find_edges, read_table, run_folder, window_mean
+from swap_average import (MeasurementError, check_names, find_edges, read_table, run_folder,
+                          window_mean)
 
 COLUMNS = ("time", "swap", "vsense_in", "vsense_out", "vprogram")
 HEADER = "time v(swap) i(vsense_in) i(vsense_out) i(vprogram)"
@@ -68,13 +69,7 @@ def progress(message):
 def read_crossing(path):
     """Read a wrdata table of v(swap), i(vsense_in), i(vsense_out) and i(vprogram)."""
     names, _, table = read_table(path, COLUMNS)
-
-    # Check the column names
-    for number, (name, expected) in enumerate(zip(names, COLUMNS), 1):
-        if expected not in name.lower():
-            raise MeasurementError(
-                f"{path}: header column {number} is {name}, expected "
-                f"{HEADER.split()[number - 1]}; write the table as {HEADER}")
+    check_names(path, names, COLUMNS, HEADER)
     return Record(path, names, *table.T)
 
 

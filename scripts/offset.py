@@ -6,7 +6,7 @@ import os
 import sys
 from dataclasses import dataclass
 
-from swap_average import (MeasurementError, find_edges, read_gain_data, run_folder,
+from swap_average import (MeasurementError, check_names, find_edges, read_gain_data, run_folder,
                           whole_period_window, window_mean)
 
 COLUMNS = ("time", "swap", "vsense_in", "vsense_out")
@@ -39,13 +39,7 @@ def progress(message):
 def read_offset(path):
     """Read a wrdata table of v(swap), i(vsense_in) and i(vsense_out)."""
     record = read_gain_data(path, COLUMNS)
-
-    # Check the column names
-    for number, (name, expected) in enumerate(zip(record.names, COLUMNS), 1):
-        if expected not in name.lower():
-            raise MeasurementError(
-                f"{path}: header column {number} is {name}, expected "
-                f"{HEADER.split()[number - 1]}; write the table as {HEADER}")
+    check_names(path, record.names, COLUMNS, HEADER)
     return record
 
 

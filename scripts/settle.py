@@ -10,8 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from swap_average import (MeasurementError, find_edges, read_gain_data,
-                          run_folder, whole_period_window, window_mean)
+from swap_average import (MeasurementError, check_names, find_edges, read_gain_data, run_folder,
+                          whole_period_window, window_mean)
 
 PATTERN = "wakeup_*.dat"
 COLUMNS = ("time", "bias_en", "swap", "vsense_out")
@@ -55,13 +55,7 @@ def progress(message):
 def read_wakeup(path):
     """Read a wrdata table of v(bias_en), v(swap) and i(vsense_out)."""
     record = read_gain_data(path, COLUMNS)
-
-    # Check the column names
-    for number, (name, expected) in enumerate(zip(record.names, COLUMNS), 1):
-        if expected not in name.lower():
-            raise MeasurementError(
-                f"{path}: header column {number} is {name}, expected {HEADER.split()[number - 1]}; "
-                f"write the table as {HEADER}")
+    check_names(path, record.names, COLUMNS, HEADER)
     return Wakeup(path, record.names, record.time, record.swap, record.iin, record.iout)
 
 

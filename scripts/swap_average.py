@@ -136,6 +136,15 @@ def read_table(path, columns):
     return names, lines, table
 
 
+def check_names(path, names, columns, header):
+    """Fail unless each header name holds its expected column's name."""
+    for number, (name, expected) in enumerate(zip(names, columns), 1):
+        if expected not in name.lower():
+            raise MeasurementError(
+                f"{path}: header column {number} is {name}, expected "
+                f"{header.split()[number - 1]}; write the table as {header}")
+
+
 def read_gain_data(path, columns=COLUMNS):
     """Read a wrdata table written with wr_singlescale and wr_vecnames."""
     names, lines, table = read_table(path, columns)

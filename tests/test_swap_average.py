@@ -129,6 +129,17 @@ def test_window_ends_interpolated():
 
 # Command line
 
+def test_column_names_checked():
+    names = ["time", "v(swap)", "i(vsense_in)", "i(vsense_out)"]
+    columns = ("time", "swap", "vsense_in", "vsense_out")
+    header = "time v(swap) i(vsense_in) i(vsense_out)"
+    swap_average.check_names("run.dat", names, columns, header)
+    exchanged = [names[0], names[1], names[3], names[2]]
+    with pytest.raises(swap_average.MeasurementError,
+                       match=r"header column 3 is i\(vsense_out\), expected i\(vsense_in\)"):
+        swap_average.check_names("run.dat", exchanged, columns, header)
+
+
 def test_command_line_figures(tmp_path):
     write_record(tmp_path / "gain.dat", ripple(alternating(16), current=-CURRENT))
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))

@@ -7,8 +7,9 @@ DC offset current added. A folded-cascode OTA drives an NMOS and a PMOS source f
 its feedback loop, and two regulated-cascode mirrors copy the follower currents to the
 output. A standing current of a few nA leaves the PMOS mirror's input and enters the NMOS
 mirror's input through one floating stack, so the idle mirror never turns off. Both mirrors
-copy it, so it cancels at the output. The critical pair of each mirror is swapped by a 10 kHz clock (dynamic element
-matching), so the pair's mismatch cancels over whole swap periods.
+copy it, so it cancels at the output. The critical pair of each mirror is swapped by a
+10 kHz clock (dynamic element matching), so the pair's mismatch cancels over whole swap
+periods.
 
 ```
             ┌─────┐ gate  ┌────┐ drain ──► mirror_p input ─┐  ┌──────────┐
@@ -71,7 +72,7 @@ The pictures `doc/mirror_p.png`, `doc/mirror_n.png` and `doc/swap_driver.png` ar
 (R12 on the schematic against R13 extracted): the worst nominal gain error from -0.09 to
 -0.11 %, the worst mirror loop margin from 62.5 to 60.5 degrees, the worst loop margin from
 63.7 to 63.8 degrees, and the worst wake-up from 157.5 to 160.0 us. The offset at ff_hot
-rose from +57 to +70 pA, because the wiring adds to the charge that each swap edge moves.
+rose from +57 to +70 pA.
 
 ### Corner crossings
 
