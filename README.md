@@ -62,6 +62,7 @@ Magic), LVS and extraction, and one row on the mirror with the swap driver alone
 | Cell | Size | Area | Copy error at 100 nA, 10 samples, three corners (limit +-1.5 %) | Run |
 |---|---|---|---|---|
 | mirror_p | 43.73 x 42.08 um | 1840 um² | -0.10 to +0.16 %, worst at ss_cold | R15 |
+| R17 | `.ci/run` in a fresh clone of commit 9f4be43 (the measurements' shared column check and documents only changed since R15), the same way: 101 tests passed, every conveyor and mirror figure equal to R15's, the same verdicts and both planted faults caught, 6 min 19 s on 8 cores | closing check |
 | mirror_n | 24.16 x 48.67 um | 1176 um² | -0.31 to +0.08 %, worst at ss_cold | R15 |
 | swap_driver | 42.66 x 7.03 um | 300 um² | checked in both configurations | R15 |
 
