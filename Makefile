@@ -1,6 +1,6 @@
 # Current conveyor build
 
-CELLS := bias ota follower standing_source mirror_n mirror_p swap_driver
+CELLS := bias ota follower standing_source mirror_n mirror_p swap_driver enable_delay
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -9,7 +9,7 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GAIN_RUNS := build/signoff/conveyor.sim.gain/spec/gain
 
-.PHONY: all netlists layouts pictures test pytest signoff gain clean
+.PHONY: all netlists layouts pictures test pytest signoff gain curves clean
 
 all: netlists layouts
 
@@ -38,18 +38,58 @@ pictures: layouts
 	  LAYOUT_GDS=build/layout/$$cell.gds LAYOUT_PNG=doc/$$cell.png klayout -zz -r scripts/layout_png.py || exit 1; \
 	done
 
+# Sequencer flow
+# Any change to its inputs reruns the flow from synthesis, because the stock flow tracks
+# neither its configuration nor its hooks. The tools run inside build/flow, so that files they
+# leave in their working folder stay out of the source tree.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/sky130hd/sequencer/base
+FLOW_INPUTS := rtl/sequencer.sv flow/config.mk flow/sequencer.sdc $(wildcard flow/*.tcl)
+
+.PHONY: flow
+
+flow: $(FLOW_WORK)/sequencer.spice
+
+$(FLOW_RESULTS)/6_final.v: $(FLOW_INPUTS)
+	rm -rf $(addprefix $(FLOW_WORK)/,logs objects reports results)
+	@mkdir -p $(FLOW_WORK)
+	cd $(FLOW_WORK) && $(MAKE) -f $(FLOW_HOME)/Makefile FLOW_HOME=$(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/$(FLOW_WORK) finish
+	@test -s $@ || { echo "the flow wrote no routed netlist"; exit 1; }
+
+# Write the routed sequencer as kit cells
+$(FLOW_WORK)/sequencer.spice: $(FLOW_RESULTS)/6_final.v scripts/routed_spice.py
+	python3 scripts/routed_spice.py --verilog $< --def $(FLOW_RESULTS)/6_final.def \
+	  --ports "pd swap_clk connect swap" --output $@
+
 test: pytest signoff
 
-pytest: netlists
+pytest: netlists flow
 	python3 -m pytest -q tests
 
-signoff: netlists layouts
+signoff: netlists layouts flow
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Main job: gain error at +-100 nA, typical corner, and a plot of one run
 gain: netlists
 	signoff sim signoff/conveyor.toml gain --corner tt --samples 0 --at vout=0.8
 	python3 scripts/plot_gain.py --dir $(GAIN_RUNS)/tt_iin_1e-07_vout_0.8 --output $(CURDIR)/doc/gain_tt.png
+
+# Datasheet curves at the typical corner, nominal devices
+PSRR_RUNS := build/signoff/conveyor.sim.psrr/spec/psrr
+NOISE_RUNS := build/signoff/conveyor.sim.noise/spec/noise
+WAKEUP_RUNS := build/signoff/conveyor.sim.wakeup/spec/wakeup
+
+curves: netlists layouts flow
+	signoff sim signoff/conveyor.toml psrr --corner tt --samples 0 -j 2
+	signoff sim signoff/conveyor.toml noise --corner tt --samples 0 -j 2
+	signoff sim signoff/conveyor.toml wakeup --corner tt --samples 0 -j 2
+	python3 scripts/plot_curves.py psrr --output doc/psrr_tt.png \
+	  $(PSRR_RUNS)/tt_iin_1e-07 $(PSRR_RUNS)/tt_iin_-1e-07 $(PSRR_RUNS)/tt_iin_1e-08
+	python3 scripts/plot_curves.py noise --output doc/noise_tt.png $(NOISE_RUNS)/tt_iin_1e-08
+	python3 scripts/plot_curves.py wakeup --output doc/wakeup_tt.png \
+	  $(WAKEUP_RUNS)/tt_iin_1e-07 $(WAKEUP_RUNS)/tt_iin_-1e-07
 
 clean:
 	rm -rf build spec

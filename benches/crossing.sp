@@ -7,7 +7,7 @@ Conveyor output through the zero crossing of the cell current
 * period at -20 nA, by which the post script tells a whole record from a truncated one.
 .param rramp=5Meg istart=20n istop=-20n tramp=1m tspan=4m
 
-xdut vdd 0 vref we out ibias bias_en connect swap conveyor_core
+.include top_drive.spice
 
 * Ramped charge transfer
 * The fixture's own Rct is left open (iin=0), and a second one runs from the double layer to a
@@ -23,15 +23,10 @@ vramp ramp 0 PWL(0 {vdd/2 - istart*rramp} {tramp} {vdd/2 - istart*rramp}
 vprogram vref replica 0
 rprogram replica ramp {rramp}
 
-* Sequencer's worst-case timing
-vbias_en bias_en_source 0 {vdd}
-vconnect connect_source 0 PWL(0 0 100u 0 100.002u {vdd})
-vswap swap_source 0 PULSE(0 {vdd} 200u 2n 2n 49.998u 100u)
-
 .control
 set wr_singlescale
 set wr_vecnames
-save v(swap) vsense_in#branch vsense_out#branch vprogram#branch
+save v(xdut.xtop.swap) vsense_in#branch vsense_out#branch vprogram#branch
 tran 20n 5101u 0 250n
-wrdata crossing.dat v(swap) i(vsense_in) i(vsense_out) i(vprogram)
+wrdata crossing.dat v(xdut.xtop.swap) i(vsense_in) i(vsense_out) i(vprogram)
 .endc

@@ -1,8 +1,8 @@
 * Bench fixture
 
-.include ../spice/conveyor_core.spice
+.include ../spice/conveyor.spice
 
-.param iin=100n vout=0.8 rs=1k ac_supply=0
+.param iin=100n vout=0.8 rs=1k cdl=1n ac_supply=0
 .param rct='0.1/max(abs(iin), 1e-15)' ecounter='vdd/2 - 0.1*sgn(iin)'
 
 * Supplies
@@ -20,7 +20,7 @@ xsource ibias rgate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4
 * Randles electrode
 vsense_in we cell 0
 rcell cell dl {rs} noisy=0
-cdl dl counter 1n
+cdl dl counter {cdl}
 rct dl counter {rct} noisy=0
 vcounter counter 0 {ecounter}
 
@@ -29,9 +29,4 @@ vsense_out out held 0
 cadc held 0 2p
 radc held hold {1k} noisy=0
 vhold hold 0 {vout}
-
-* Control inputs through 500 Ohm
-rbias_en bias_en_source bias_en 500
-rconnect connect_source connect 500
-rswap swap_source swap 500
 

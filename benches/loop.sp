@@ -15,6 +15,11 @@ iinject_p 0 regp dc 0 ac {ip}
 vinject_n cascn regn dc 0 ac {vn}
 iinject_n 0 regn dc 0 ac {in}
 
+* Core enables through 500 Ohm
+rbias_en bias_en_source bias_en 500
+rconnect connect_source connect 500
+rswap swap_source swap 500
+
 * Static controls
 * The swap phase is held low; connected=0 gives the pre-connect state.
 vbias_en bias_en_source 0 {vdd}

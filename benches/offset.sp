@@ -7,12 +7,7 @@ Conveyor output offset at zero cell current
 * values hold it to 0.05 pA.
 .options abstol=1e-15 chgtol=1e-17
 
-xdut vdd 0 vref we out ibias bias_en connect swap conveyor_core
-
-* Sequencer's worst-case timing
-vbias_en bias_en_source 0 {vdd}
-vconnect connect_source 0 PWL(0 0 100u 0 100.002u {vdd})
-vswap swap_source 0 PULSE(0 {vdd} 200u 2n 2n 49.998u 100u)
+.include top_drive.spice
 
 * Settle 2 ms, then average eight periods
 * With no Faradaic path, Cdl settles after the connection only through the followers'
@@ -22,7 +17,7 @@ vswap swap_source 0 PULSE(0 {vdd} 200u 2n 2n 49.998u 100u)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(swap) vsense_in#branch vsense_out#branch
+save v(xdut.xtop.swap) vsense_in#branch vsense_out#branch
 tran 20n 3001u 0 250n
-wrdata offset.dat v(swap) i(vsense_in) i(vsense_out)
+wrdata offset.dat v(xdut.xtop.swap) i(vsense_in) i(vsense_out)
 .endc

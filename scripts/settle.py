@@ -14,8 +14,8 @@ from swap_average import (MeasurementError, check_names, find_edges, read_gain_d
                           whole_period_window, window_mean)
 
 PATTERN = "wakeup_*.dat"
-COLUMNS = ("time", "bias_en", "swap", "vsense_out")
-HEADER = "time v(bias_en) v(swap) i(vsense_out)"
+COLUMNS = ("time", "pd", "swap", "vsense_out")
+HEADER = "time v(pd) v(swap) i(vsense_out)"
 PERIODS = 2
 BLANK_S = 2e-6
 BAND = 0.01
@@ -27,7 +27,7 @@ class Wakeup:
     path: str
     names: list
     time: np.ndarray
-    bias_en: np.ndarray
+    pd: np.ndarray
     swap: np.ndarray
     iout: np.ndarray
 
@@ -53,22 +53,22 @@ def progress(message):
 
 
 def read_wakeup(path):
-    """Read a wrdata table of v(bias_en), v(swap) and i(vsense_out)."""
+    """Read a wrdata table of v(pd), v(swap) and i(vsense_out)."""
     record = read_gain_data(path, COLUMNS)
     check_names(path, record.names, COLUMNS, HEADER)
     return Wakeup(path, record.names, record.time, record.swap, record.iin, record.iout)
 
 
-def find_request(time, bias_en):
-    """Return the rising midpoint crossing of v(bias_en)."""
+def find_request(time, pd):
+    """Return the falling midpoint crossing of v(pd)."""
     crossings, low, high = find_edges(
-        time, bias_en, "v(bias_en) never rises, so the power-up request is missing")
-    if bias_en[0] > 0.5 * (low + high):
+        time, pd, "v(pd) never falls, so the power-up request is missing")
+    if pd[0] < 0.5 * (low + high):
         raise MeasurementError(
-            f"v(bias_en) starts high ({bias_en[0]:.3g} V), so the power-up request is missing")
+            f"v(pd) starts low ({pd[0]:.3g} V), so the power-up request is missing")
     if crossings.size > 1:
         raise MeasurementError(
-            f"v(bias_en) falls again at {crossings[1] * 1e6:.6g} us, after the request at "
+            f"v(pd) rises again at {crossings[1] * 1e6:.6g} us, after the request at "
             f"{crossings[0] * 1e6:.6g} us")
     return crossings[0]
 
@@ -109,7 +109,7 @@ def last_excursion(time, iout, edges, final, request, blank=BLANK_S, band=BAND):
 
 
 def measure(wakeup, periods=PERIODS):
-    request = find_request(wakeup.time, wakeup.bias_en)
+    request = find_request(wakeup.time, wakeup.pd)
 
     # Find the final window
     edges = find_edges(wakeup.time, wakeup.swap)[0]

@@ -158,19 +158,19 @@ def test_named_file_missing(tmp_path, capsys):
     assert "not found" in err
 
 
-@pytest.mark.parametrize("case", ["no request", "request starts high", "request falls",
+@pytest.mark.parametrize("case", ["no request", "request starts low", "request rises",
                                   "request in window"])
 def test_bad_signal_fails(case):
     record = synthetic()
     if case == "no request":
-        record.bias_en = np.zeros_like(record.bias_en)
+        record.pd = np.full_like(record.pd, 1.8)
         message = "power-up request is missing"
-    elif case == "request starts high":
-        record.bias_en = 1.8 - record.bias_en
-        message = "starts high"
-    elif case == "request falls":
-        record.bias_en = np.where(record.time > 500e-6, 0.0, record.bias_en)
-        message = "falls again"
+    elif case == "request starts low":
+        record.pd = 1.8 - record.pd
+        message = "starts low"
+    elif case == "request rises":
+        record.pd = np.where(record.time > 500e-6, 1.8, record.pd)
+        message = "rises again"
     else:
         record = synthetic(request=400e-6)
         message = "not before the final window"
@@ -181,7 +181,7 @@ def test_bad_signal_fails(case):
 def test_wrong_header_fails(tmp_path):
     text = (CASES / "wakeup_settle_pos.dat").read_text()
     path = tmp_path / EARLY
-    path.write_text(text.replace("v(bias_en) v(swap)", "v(swap) v(bias_en)", 1))
+    path.write_text(text.replace("v(pd) v(swap)", "v(swap) v(pd)", 1))
     with pytest.raises(settle.MeasurementError, match="header column 2 is v"):
         settle.read_wakeup(str(path))
 

@@ -4,7 +4,7 @@ import numpy as np
 
 from ripple import EDGE, HALF
 
-HEADER = "time v(bias_en) v(swap) i(vsense_out)"
+HEADER = "time v(pd) v(swap) i(vsense_out)"
 CURRENT = 100e-9
 REQUEST = 50.5e-6
 CONNECT = 150e-6
@@ -24,7 +24,7 @@ def glitch_corners(start, lobe):
 
 def wakeup(current=CURRENT, request=REQUEST, connect=CONNECT, tau=TAU, vdd=1.8,
            late_edge=None, late_delay=2.05e-6, late_lobe=0.05e-6, step=1e-6, fine_step=0.25e-6):
-    """Return (time, bias_en, swap, iout) of a piecewise-linear wake-up record.
+    """Return (time, pd, swap, iout) of a piecewise-linear wake-up record.
 
     From the connection, the output approaches current * (1 + MISMATCH) in phase a
     (swap low) and current * (1 - MISMATCH) in phase b with time constant tau, so the
@@ -66,10 +66,10 @@ def wakeup(current=CURRENT, request=REQUEST, connect=CONNECT, tau=TAU, vdd=1.8,
     # printed to 9 digits would then repeat a time
     time = np.unique(np.round(np.concatenate((grid, corners)), 12))
 
-    bias_en = np.interp(time, request_time, [0.0, 0.0, vdd, vdd])
+    pd = np.interp(time, request_time, [vdd, vdd, 0.0, 0.0])
     swap = np.interp(time, swap_time, swap_level)
     level = 1.0 + MISMATCH * (1.0 - 2.0 * swap / vdd)
     approach = np.where(time > connect, -np.expm1(-(time - connect) / tau), 0.0)
     bump = np.interp(time, glitch_time, glitch_bump)
     iout = current * (level * approach + GLITCH * bump)
-    return time, bias_en, swap, iout
+    return time, pd, swap, iout

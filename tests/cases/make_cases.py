@@ -52,6 +52,16 @@ EARLY_ERROR = 5e-9
 EARLY_END = 500e-6
 DECOY = 0.4e-9
 
+PSRR_HEADER = "frequency rejection"
+PSRR_LEVEL_DB = 60.0
+PSRR_CORNER_HZ = 20e3
+PSRR_FLOOR_DB = 50.0
+PSRR_RISE_HZ = 1e3
+NOISE_HEADER = "frequency inoise_spectrum"
+NOISE_WHITE = 0.1e-12
+NOISE_SLOPE = 1e-15
+NOISE_HIGH_RATIO = 1.2
+
 
 def progress(message):
     print(f"make_cases: {message}", file=sys.stderr, flush=True)
@@ -194,6 +204,44 @@ def crossing_record(start=CROSSING_START, bumps=BUMPS, stall=STALL, vdd=1.8,
     return time, swap, iin, iout, iprog
 
 
+def decades(start, stop, points):
+    """Return a logarithmic sweep of points per decade, as ngspice's dec sweep steps it."""
+    count = int(round(points * np.log10(stop / start)))
+    return start * 10.0 ** (np.arange(count + 1) / points)
+
+
+def psrr_record(falling=True):
+    """Return (frequency, rejection) from 1 Hz to 100 kHz, worst at the top or at 1 Hz."""
+    frequency = decades(1.0, 100e3, 10)
+    if falling:
+        rejection = PSRR_LEVEL_DB - 10.0 * np.log10(1.0 + (frequency / PSRR_CORNER_HZ) ** 2)
+    else:
+        rejection = PSRR_FLOOR_DB + 10.0 * np.log10(1.0 + (frequency / PSRR_RISE_HZ) ** 2)
+    return frequency, rejection
+
+
+def noise_record(scale=1.0):
+    """Return (frequency, density) from 1 Hz to 1 kHz, a white floor and a rise with f."""
+    frequency = decades(1.0, 1e3, 20)
+    density = scale * np.hypot(NOISE_WHITE, NOISE_SLOPE * frequency)
+    return frequency, density
+
+
+def curve_cases():
+    falling = psrr_record()
+    low = noise_record()
+    return {
+        "psrr_falling.dat": table(falling, PSRR_HEADER),
+        "psrr_rising.dat": table(psrr_record(falling=False), PSRR_HEADER),
+        "psrr_garbled.dat": garble(table(falling, PSRR_HEADER), 20),
+        "psrr_missing_column.dat": drop_column(falling, PSRR_HEADER, 1),
+        "noise_swap_low.dat": table(low, NOISE_HEADER),
+        "noise_swap_high.dat": table(noise_record(NOISE_HIGH_RATIO), NOISE_HEADER),
+        "noise_garbled.dat": garble(table(low, NOISE_HEADER), 30),
+        "noise_missing_column.dat": drop_column(low, NOISE_HEADER, 1),
+    }
+
+
 def gain_cases():
     header = ripple.HEADER
     positive = ripple.ripple(ripple.alternating(16), step=GAIN_STEP)
@@ -263,7 +311,8 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write every case
-    cases = {**gain_cases(), **wakeup_cases(), **offset_cases(), **crossing_cases()}
+    cases = {**gain_cases(), **wakeup_cases(), **offset_cases(), **crossing_cases(),
+             **curve_cases()}
     for name, text in cases.items():
         path = folder / name
         path.write_text(text, encoding="ascii", newline="\n")
