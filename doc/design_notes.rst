@@ -239,3 +239,24 @@ swap driver's input, so the figure for that state was not sure to be the swapped
 bench now drives it at vdd, and the noise is unchanged at 9.0 to 10.6 pA (R11). The bias
 cell also made a PMOS cascode line, vbpc, that no block uses, at a cost of 100 nA. The line
 is gone, and the quiescent power fell from 5.18 uW (R5) to 5.00 uW (R11).
+
+Cells that the stock flow adds to the sequencer
+-----------------------------------------------
+
+These were met while the flow was set up (R18). With its defaults, the stock flow built a
+clock tree of five buffers for the three flops, buffered both inputs and both outputs, and
+split the one tie cell into two. Each added cell leaks in power-down. `DONT_BUFFER_PORTS`
+and `SKIP_REPAIR_TIE_FANOUT` remove the port buffers and the second tie. The flow has no
+switch for the clock tree, so a hook (`flow/no_clock_tree.tcl`) replaces the tree builder
+with a procedure that only sets the clock as propagated. The routed sequencer now holds three
+flops, two AND gates, an inverter and a tie cell, with 13 tap and 101 fill cells, and meets
+setup by 18.3 ns at the slow corner and hold by 0.31 ns at the fast one.
+
+The input transition was first set to the benches' 2 ns ramp, which broke the Liberty's
+1.5 ns slew limit. The Liberty's slews are taken between 20 and 80 %, so the SDC now gives
+the same ramp as 1.2 ns.
+
+The routed Verilog netlist leaves out the physical-only cells, so `scripts/routed_spice.py`
+takes the tap and fill cells from the final DEF, and checks that both files agree on every
+other instance. The kit's SPICE gives the tap and fill cells no devices, so only the seven
+logic cells leak.
