@@ -260,3 +260,19 @@ The routed Verilog netlist leaves out the physical-only cells, so `scripts/route
 takes the tap and fill cells from the final DEF, and checks that both files agree on every
 other instance. The kit's SPICE gives the tap and fill cells no devices, so only the seven
 logic cells leak.
+
+Sequencer flops at the simulator's default tolerance
+----------------------------------------------------
+
+The first whole run with the routed sequencer (R20) gave 8 of 120 mismatch runs of the gain
+bench no figure, because the swap started late (at 300 or 600 us) and fewer than eight whole
+periods were left. In other runs, every one at ff_hot among them, it started one period
+early, at 100 us. A probe of the sequencer's nets showed swap_en, a negative-edge flop,
+taking connect at the rising clock edge at which connect itself rises. connect is launched by
+the positive-edge flop on that edge and reaches swap_en's data pin within the 2 ns clock
+ramp, while swap_en's internal clocks switch. With a 2 ns step limit the flop held its data
+until the falling edge, as it must, and so it did at the default step with reltol at 1e-4
+instead of 1e-3 (R21), so the fault was in the simulation and not in the cell. Every
+transient of the conveyor's configuration now runs with reltol 1e-4. One gain run at ff_hot
+then takes about 24 s of CPU, against the 40 s allowed, and 22 mismatch runs at tt and
+ss_cold all started the swap at 200 us (R21).
