@@ -9,7 +9,7 @@ GDS := $(LAYOUTS:%=build/layout/%.gds)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GAIN_RUNS := build/signoff/conveyor.sim.gain/spec/gain
 
-.PHONY: all netlists layouts pictures test pytest signoff gain curves clean
+.PHONY: all netlists layouts pictures test pytest signoff gain curves electrode-range clean
 
 all: netlists layouts
 
@@ -90,6 +90,40 @@ curves: netlists layouts flow
 	python3 scripts/plot_curves.py noise --output doc/noise_tt.png $(NOISE_RUNS)/tt_iin_1e-08
 	python3 scripts/plot_curves.py wakeup --output doc/wakeup_tt.png \
 	  $(WAKEUP_RUNS)/tt_iin_1e-07 $(WAKEUP_RUNS)/tt_iin_-1e-07
+
+# Long records of the model at the typical corner
+# Each target takes the model's parameters from its own model bench run and keeps its transistor
+# runs in build/records, away from the run that make gain plots. The gain bench exits 1 because
+# its 1 nA points miss the +-100 nA rows, so that exit is let through, and the script fails on
+# any current that the values table lacks.
+RECORDS := build/records
+SWEEP_CURRENTS := 1e-9,-1e-9,1e-8,-1e-8,1e-7,-1e-7,3.5e-7,-3.5e-7
+
+.PHONY: sweep cv
+
+sweep: netlists layouts flow
+	rm -rf $(RECORDS)/sweep
+	signoff sim signoff/conveyor.toml model --corner tt --samples 0 --out $(RECORDS)/sweep/model
+	signoff sim signoff/conveyor.toml gain --corner tt --samples 0 -j 2 --at iin=$(SWEEP_CURRENTS) \
+	  --at vout=0.8 --out $(RECORDS)/sweep/gain || test $$? -eq 1
+	python3 scripts/model_records.py sweep --run "make sweep" --jobs 2 \
+	  --parameters $(RECORDS)/sweep/model/spec/model/tt/model_parameters.txt \
+	  --transistors $(RECORDS)/sweep/gain/spec/values.csv --out $(RECORDS)/sweep/runs \
+	  --csv doc/gain_sweep.csv --plot doc/gain_sweep.png
+
+cv: netlists layouts flow
+	rm -rf $(RECORDS)/cv
+	signoff sim signoff/conveyor.toml model --corner tt --samples 0 --out $(RECORDS)/cv/model
+	signoff sim signoff/conveyor.toml crossing --corner tt --samples 0 --out $(RECORDS)/cv/crossing
+	python3 scripts/model_records.py cv --run "make cv" --jobs 2 \
+	  --parameters $(RECORDS)/cv/model/spec/model/tt/model_parameters.txt \
+	  --transistors $(RECORDS)/cv/crossing/spec/values.csv --out $(RECORDS)/cv/runs \
+	  --csv doc/cv_crossing.csv --plot doc/cv.png
+
+# Electrode range of the wake-up and loop rows, nominal devices
+# One signoff sim runs at a time on two cores, and the whole grid takes about 50 minutes.
+electrode-range: netlists layouts flow
+	python3 scripts/electrode_range.py --jobs 2 --out build/electrode_range --table doc/electrode_range.csv
 
 clean:
 	rm -rf build spec

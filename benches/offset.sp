@@ -17,6 +17,10 @@ Conveyor output offset at zero cell current
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Print times to 12 digits
+* At 9 digits, two steps of reltol 1e-4 can print the same time, which the measurement refuses.
+set numdgt=12
 save v(xdut.xtop.swap) vsense_in#branch vsense_out#branch
 tran 20n 3001u 0 250n
 wrdata offset.dat v(xdut.xtop.swap) i(vsense_in) i(vsense_out)

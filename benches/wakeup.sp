@@ -20,6 +20,10 @@ rclock clock_source swap_clk 500
 .control
 set wr_singlescale
 set wr_vecnames
+
+* Print times to 12 digits
+* At 9 digits, two steps of reltol 1e-4 can print the same time, which the measurement refuses.
+set numdgt=12
 save v(pd) v(xdut.swap) vsense_out#branch
 foreach offset 0 3m -3m
   alterparam offset=$offset

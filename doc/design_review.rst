@@ -152,24 +152,35 @@ Review of the second and third release plans
      - serious
      - The model's mirror equation swaps the mirrors and the sign, and its electrode
        potential differs from the transistors' by up to 2.3 mV, which reads as 0.9 to 2.9 %.
-     - The model is not built in this release.
-     - Listed as open (model).
+     - The model copies Mn's current through the PMOS mirror and Mp's through the NMOS
+       mirror, each with its own gain in each swap phase, and takes R_iso, Ron and the OTA's
+       resting level from block simulations. agreement_pct compares gains, each side's
+       averaged output over its own averaged input over the same whole periods. The output
+       offset is taken with the swap running, so that the charge of the swap edges is in it.
+     - model_agreement at four corners, and the known-answer test in
+       tests/test_model_bench.py (equal gains with inputs 1 % apart read 0). Met in R25,
+       see the datasheet.
    * - DR12
      - serious
      - The wake-up misses 200 us at ff, 70 C with high R and C (202.0 us at 1.98 V, 202.6 us
        at 1.62 V), because the idle PMOS mirror's input returns slowly after the connection
-       spike.
+       spike. The top cell, built on the core without the OTA's reference, would drop the
+       bench's offset cases.
      - A floating standing current of 4 to 8 nA runs through both mirrors' inputs, so the
        idle mirror settles in about 15 us (computed with 2 pF and 5 nA). The case is a fourth corner of the configuration
-       (ff, 1.62 V, 70 C, high R and C), with a row at 1.98 V there.
-     - wakeup_time at four corners, wakeup_time_high_rc_high_supply. Met in R13: 160.0 us worst (ss_cold), 146.3 us at the fourth corner and 145.5 us there at 1.98 V.
+       (ff, 1.62 V, 70 C, high R and C), with a row at 1.98 V there. The top cell is built on
+       conveyor_core_open, and its variant conveyor_open brings out the OTA's reference, which
+       the wake-up bench moves by 0 and +-3 mV while it drives pd and swap_clk.
+     - wakeup_time at four corners, wakeup_time_high_rc_high_supply, on the top cell with the
+       routed sequencer. Met in R25, see the datasheet.
    * - DR13
      - serious
      - If the routed sequencer netlist came from the flow bench, the other benches would find
        no file in a fresh clone.
-     - The sequencer is not built in this release. Its flow will run from the Makefile ahead
-       of signoff.
-     - Listed as open (sequencer_netlist).
+     - The Makefile runs the flow into build/flow and writes the routed netlist as SPICE
+       instances of the kit's cells, taps and fills included, ahead of pytest and signoff. The
+       flow bench only reads that run's reports.
+     - A clean-clone .ci/run (R25).
 
 Cases from a reading of the first release
 -----------------------------------------

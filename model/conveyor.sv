@@ -57,6 +57,12 @@ module conveyor (
     real rct = 1e6;
     real counter_v = setting("vdd", 1.8) / 2.0 - 0.1;
 
+    // Far side of Cdl
+    // It stays put unless a bench moves it, for example with a swept counter, to which the
+    // bench fixture ties Cdl. Only its change from one step to the next enters the equation.
+    real cdl_far_v = 0.0;
+    real cdl_far_last_v;
+
     // Node voltages and currents
     real gate_v;
     real sense_v;
@@ -114,6 +120,7 @@ module conveyor (
         real resistance;
         real dl_base;
         real dl_slope;
+        real dl_shifted;
         real low;
         real high;
         real sense;
@@ -131,6 +138,7 @@ module conveyor (
         // Start the double layer at rest with the cell that the bench has set
         if (!started) begin
             dl_v = (vref_v / rs + counter_v / rct) / (1.0 / rs + 1.0 / rct);
+            cdl_far_last_v = cdl_far_v;
             started = 1'b1;
         end
 
@@ -151,17 +159,19 @@ module conveyor (
         end
 
         // Write the double layer as dl = dl_base + dl_slope * sense
-        // Cdl dV_dl/dt = (V_we - V_dl)/Rs - (V_dl - V_counter)/Rct, with
-        // V_we = V_sense - I_cell (R_iso + Ron) through S_WE, or vref through S_HOLD.
+        // Cdl d(V_dl - V_far)/dt = (V_we - V_dl)/Rs - (V_dl - V_counter)/Rct, with
+        // V_we = V_sense - I_cell (R_iso + Ron) through S_WE, or vref through S_HOLD. A far
+        // side that stays put adds exactly zero, so such runs match a fixed plate bit for bit.
         cdl_conductance = cdl / (step_ns * 1e-9);
+        dl_shifted = dl_v + (cdl_far_v - cdl_far_last_v);
         if (connected) begin
             resistance = riso + ron + rs;
-            dl_base = (cdl_conductance * dl_v + counter_v / rct)
+            dl_base = (cdl_conductance * dl_shifted + counter_v / rct)
                       / (cdl_conductance + 1.0 / resistance + 1.0 / rct);
             dl_slope = (1.0 / resistance) / (cdl_conductance + 1.0 / resistance + 1.0 / rct);
         end else begin
             resistance = rs;
-            dl_base = (cdl_conductance * dl_v + vref_v / rs + counter_v / rct)
+            dl_base = (cdl_conductance * dl_shifted + vref_v / rs + counter_v / rct)
                       / (cdl_conductance + 1.0 / rs + 1.0 / rct);
             dl_slope = 0.0;
         end
@@ -218,6 +228,7 @@ module conveyor (
         if (bias_on) gate = (gate > vg_high) ? vg_high : (gate < vg_low) ? vg_low : gate;
         sense_v = sense;
         gate_v = gate;
+        cdl_far_last_v = cdl_far_v;
         mn_i = mn_current(gate - sense);
         mp_i = mp_current(gate - sense);
         if (connected) begin

@@ -47,6 +47,7 @@ OTA_FIGURES = ["rest_gate_v", "gate_high_v", "gate_low_v", "servo_gate_v", "serv
                "a0_db", "pole_hz"]
 MIRROR_FIGURES = ["drive_a"] + [f"{phase}_{case}_a" for phase in ("low", "high")
                                 for case in ("rest", "mn", "mp")]
+SWAP_FIGURES = ["swap_rest_a"]
 
 
 class ModelError(Exception):
@@ -202,7 +203,7 @@ def mirror_parameters(values):
         rest = values[f"{phase}_rest_a"]
         parameters[f"gp_{phase}"] = (values[f"{phase}_mn_a"] - rest) / drive
         parameters[f"gn_{phase}"] = (rest - values[f"{phase}_mp_a"]) / drive
-    parameters["ios"] = 0.5 * (values["low_rest_a"] + values["high_rest_a"])
+    parameters["ios"] = values["swap_rest_a"]
     return parameters
 
 
@@ -216,7 +217,14 @@ def ota(folder, header, netlist, rest_gate_v):
 def mirrors(folder, header, netlist):
     text = spice_deck.run(spice_deck.assemble(BLOCK_DECKS / "mirrors.sp", header, netlist),
                           folder, "mirrors", SPICE_TIMEOUT_S)
-    return mirror_parameters(spice_deck.figures(text, MIRROR_FIGURES, "mirrors.sp"))
+    values = spice_deck.figures(text, MIRROR_FIGURES, "mirrors.sp")
+
+    # Take the offset with the swap running
+    # The charge that the crossbar moves at each edge reaches the output only on average.
+    text = spice_deck.run(spice_deck.assemble(BLOCK_DECKS / "mirrors_swap.sp", header, netlist),
+                          folder, "mirrors_swap", SPICE_TIMEOUT_S)
+    values.update(spice_deck.figures(text, SWAP_FIGURES, "mirrors_swap.sp"))
+    return mirror_parameters(values)
 
 
 def write_parameters(path, parameters):

@@ -7,6 +7,11 @@ from pathlib import Path
 CASES = Path(__file__).resolve().parent / "cases"
 GENERATOR = CASES / "make_cases.py"
 MAX_BYTES = 100_000
+GENERATED = ("*.dat", "*.csv")
+
+
+def committed_cases():
+    return sorted(path for pattern in GENERATED for path in CASES.glob(pattern))
 
 
 def test_cases_match_generator(tmp_path):
@@ -16,7 +21,7 @@ def test_cases_match_generator(tmp_path):
 
     # Compare names, then bytes
     written = sorted(path.name for path in tmp_path.iterdir())
-    committed = sorted(path.name for path in CASES.glob("*.dat"))
+    committed = sorted(path.name for path in committed_cases())
     print(f"{len(written)} files written, {len(committed)} committed")
     assert committed == written
     for name in written:
@@ -25,6 +30,6 @@ def test_cases_match_generator(tmp_path):
 
 
 def test_cases_are_small():
-    sizes = {path.name: path.stat().st_size for path in CASES.glob("*.dat")}
+    sizes = {path.name: path.stat().st_size for path in committed_cases()}
     assert sizes
     assert {name: size for name, size in sizes.items() if size >= MAX_BYTES} == {}

@@ -178,13 +178,14 @@ def test_mirror_parameters_known_answer():
     # Every phase and mirror has its own gain, so an exchanged name or sign shows
     values = {"drive_a": 1e-7, "low_rest_a": 2e-12, "high_rest_a": 4e-12,
               "low_mn_a": 1.01e-7 + 2e-12, "low_mp_a": -0.97e-7 + 2e-12,
-              "high_mn_a": 0.99e-7 + 4e-12, "high_mp_a": -1.03e-7 + 4e-12}
+              "high_mn_a": 0.99e-7 + 4e-12, "high_mp_a": -1.03e-7 + 4e-12,
+              "swap_rest_a": 30e-12}
     parameters = model_bench.mirror_parameters(values)
     assert parameters["gp_low"] == pytest.approx(1.01, rel=1e-9)
     assert parameters["gn_low"] == pytest.approx(0.97, rel=1e-9)
     assert parameters["gp_high"] == pytest.approx(0.99, rel=1e-9)
     assert parameters["gn_high"] == pytest.approx(1.03, rel=1e-9)
-    assert parameters["ios"] == pytest.approx(3e-12, rel=1e-9)
+    assert parameters["ios"] == pytest.approx(30e-12, rel=1e-9)
 
 
 def test_ota_parameters_known_answer():

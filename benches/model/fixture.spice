@@ -20,8 +20,10 @@ xmirror_p vdd 0 dp out vbn vbp pa pb regp regp bias_en mirror_p
 xmirror_n vdd 0 dn out vbn vbp na nb regn regn bias_en mirror_n
 xswap vdd 0 swap na nb pa pb swap_driver
 
-* Swap phase held low through 500 Ohm
-vswap swap_source 0 0
+* Swap phase through 500 Ohm
+* The swap is held low unless a deck sets swap_running, which runs it at 10 kHz from 100 us.
+.param swap_running=0
+vswap swap_source 0 dc 0 PULSE(0 {swap_running*vdd} 100u 2n 2n 49.998u 100u)
 rswap swap_source swap 500
 
 * Wire estimates of the core

@@ -62,6 +62,16 @@ NOISE_WHITE = 0.1e-12
 NOISE_SLOPE = 1e-15
 NOISE_HIGH_RATIO = 1.2
 
+# Values tables of the electrode range runs
+VALUE_HEADER = ("row", "where", "value", "unit", "netlist")
+WAKEUP_ROWS = ("wakeup_time", "wakeup_time_high_rc_high_supply")
+WAKEUP_SETTLED = (("tt cdl=1e-09 iin=1e-07 rs=100.0 vdd=1.8", (120.5, 71.5)),
+                  ("tt cdl=1e-09 iin=1e-07 rs=1000.0 vdd=1.8", (150.25, 201.25)),
+                  ("tt cdl=1e-09 iin=1e-07 rs=10000.0 vdd=1.8", (150.25, 201.25)))
+LOOP_WHERE = "tt cdl=1e-09 iin=1e-07"
+LOOP_MARGINS = (("loop_margin", (61.5, 63.25, 44.5, 104.5)),
+                ("mirror_loop_margin", (65.0, 80.0)))
+
 
 def progress(message):
     print(f"make_cases: {message}", file=sys.stderr, flush=True)
@@ -302,6 +312,104 @@ def crossing_cases():
     }
 
 
+def values_table(rows, columns=VALUE_HEADER):
+    """Return a values table as signoff writes it, with CRLF line ends."""
+    keep = [VALUE_HEADER.index(name) for name in columns]
+    lines = [",".join(columns)]
+    lines += [",".join(str(row[index]) for index in keep) for row in rows]
+    return "".join(line + "\r\n" for line in lines)
+
+
+def electrode_cases():
+    wakeup = [(row, where, value, "us", "schematic") for row in WAKEUP_ROWS
+              for where, values in WAKEUP_SETTLED for value in values]
+    loop = [(row, LOOP_WHERE, value, "deg", "schematic") for row, values in LOOP_MARGINS
+            for value in values]
+    garbled = [fields if fields[2] != 201.25 else (*fields[:2], "2O1.25", *fields[3:])
+               for fields in wakeup]
+    return {
+        "electrode_wakeup_values.csv": values_table(wakeup),
+        "electrode_unmeasured_values.csv": values_table([]),
+        "electrode_loop_values.csv": values_table(loop),
+        "electrode_values_garbled.csv": values_table(garbled),
+        "electrode_values_missing_column.csv": values_table(
+            wakeup, ("row", "value", "unit", "netlist")),
+    }
+
+
+# Model records of scripts/model_records.py
+MODEL_GAIN_HEADER = "time swap cell_i out_i"
+MODEL_GAIN_STEP = 5e-6
+MODEL_DRIFT = 1.001
+MODEL_RAMP_HEADER = "time swap counter_v program_i cell_i out_i"
+MODEL_VREF = 0.9
+MODEL_RCT = 1e6
+MODEL_HOLD = 0.25e-3
+MODEL_SWING = 20e-3
+MODEL_SWEEP = 2e-3
+MODEL_STOP = 4.35e-3
+MODEL_CUT = 3e-3
+MODEL_STEP = 20e-6
+MODEL_BUMPS = ((0.6e-3, 0.03), (2.8e-3, -0.04))
+MODEL_NEAR = ((1.2e-3, 30e-12), (3.2e-3, -20e-12))
+
+
+def period_levels(starts, stop, levels):
+    """Return the corners of a level held over each whole period from its start, else zero."""
+    times = [0.0]
+    values = [0.0]
+    for start, level in levels:
+        for edge, value in ((start, level), (start + 2 * ripple.HALF, 0.0)):
+            times += [edge - ripple.EDGE / 2, edge + ripple.EDGE / 2]
+            values += [values[-1], value]
+    return np.array(times + [stop]), np.array(values + [0.0])
+
+
+def model_ramp_record(bumps=MODEL_BUMPS, near=MODEL_NEAR, vdd=1.8, stop=MODEL_STOP):
+    """Return the columns of a small voltammogram after a hold at the lower vertex.
+
+    The cell current follows the counter's offset over Rct, and the output is off by a gain
+    error over each period of bumps and by a current over each period of near, whose periods
+    hold the two zero crossings.
+    """
+    edges = np.arange(SWAP_START, stop, ripple.HALF)
+    swap_time, swap_level = swap_corners(edges, stop, vdd)
+    counter_time = np.array([0.0, MODEL_HOLD, MODEL_HOLD + MODEL_SWEEP,
+                             MODEL_HOLD + 2 * MODEL_SWEEP, stop])
+    counter_level = np.array([-1, -1, 1, -1, -1]) * MODEL_SWING
+    gain_time, gain_level = period_levels(edges, stop, bumps)
+    near_time, near_level = period_levels(edges, stop, near)
+
+    time = sample_times(stop, MODEL_STEP, swap_time, counter_time, gain_time, near_time)
+    offset = np.interp(time, counter_time, counter_level)
+    cell = -offset / MODEL_RCT
+    out = cell * (1.0 + np.interp(time, gain_time, gain_level)) + np.interp(time, near_time,
+                                                                             near_level)
+    return (time, np.interp(time, swap_time, swap_level), MODEL_VREF + offset, cell, cell, out)
+
+
+def model_record_cases():
+    gains = ripple.alternating(32)
+    settled = ripple.ripple(gains, step=MODEL_GAIN_STEP)
+    drifting = ripple.ripple([gain * MODEL_DRIFT for gain in gains[:16]] + gains[16:],
+                             step=MODEL_GAIN_STEP)
+    second = model_ramp_record()
+    first = model_ramp_record(bumps=[(start, value) for (start, _), (_, value) in
+                                     zip(MODEL_BUMPS, MODEL_BUMPS[::-1])],
+                              near=[(start, value) for (start, _), (_, value) in
+                                    zip(MODEL_NEAR, MODEL_NEAR[::-1])])
+    return {
+        "model_gain_settled.dat": table(settled, MODEL_GAIN_HEADER),
+        "model_gain_unsettled.dat": table(drifting, MODEL_GAIN_HEADER),
+        "model_gain_garbled.dat": garble(table(settled, MODEL_GAIN_HEADER), GARBLED_ROW),
+        "model_cv_worst_second.dat": table(second, MODEL_RAMP_HEADER),
+        "model_cv_worst_first.dat": table(first, MODEL_RAMP_HEADER),
+        "model_cv_truncated.dat": cut(second, MODEL_RAMP_HEADER, MODEL_CUT),
+        "model_cv_garbled.dat": garble(table(second, MODEL_RAMP_HEADER), GARBLED_ROW),
+        "model_cv_missing_column.dat": drop_column(second, MODEL_RAMP_HEADER, 2),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the measurement scripts' test inputs.")
     parser.add_argument("--out", default=str(HERE), metavar="DIR",
@@ -312,7 +420,8 @@ def main(argv=None):
 
     # Write every case
     cases = {**gain_cases(), **wakeup_cases(), **offset_cases(), **crossing_cases(),
-             **curve_cases()}
+             **curve_cases(), **electrode_cases()}
+    cases.update(model_record_cases())
     for name, text in cases.items():
         path = folder / name
         path.write_text(text, encoding="ascii", newline="\n")
