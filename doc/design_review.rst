@@ -147,7 +147,7 @@ Review of the second and third release plans
      - The fault halves one finger of the critical pair in both the schematic and the layout
        script, and its build remakes the netlists and the layouts.
      - The [[fault]] entry of the conveyor's configuration on function_typical, with both
-       mirrors extracted. Caught in R13: the conveyor's function_typical row fails with the slip in both views and both mirrors extracted, and in a scratch copy of the tree, run while drawing, the mirror_p configuration's copy_error row read +3.55 to +3.59 % under it with nominal devices.
+       mirrors extracted. Caught in R13 and again in R25 (+3.76 %): the conveyor's function_typical row fails with the slip in both views and both mirrors extracted, and in a scratch copy of the tree, run while drawing, the mirror_p configuration's copy_error row read +3.55 to +3.59 % under it with nominal devices.
    * - DR11
      - serious
      - The model's mirror equation swaps the mirrors and the sign, and its electrode

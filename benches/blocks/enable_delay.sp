@@ -1,6 +1,7 @@
 Enable delay block bench
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/enable_delay.spice
-.param cload=150f
+.param vdd=1.8 cload=150f
 
 * Supply and power-down request
 * The request rises at 1 us and falls at 2 us through 500 Ohm with 2 ns edges. cload stands

@@ -1,0 +1,417 @@
+Bidirectional current conveyor for SKY130
+=========================================
+
+The conveyor is an amperometric front end for a three-electrode sensor. It holds the working
+electrode (``we``) at half supply (``vref``) and copies the sensor's redox current, sourced or
+sunk, to a high-impedance output (``out``) for an on-chip ADC, with no offset current added and
+no trim. It runs from the microcontroller's 1.8 V core supply and draws about 5 uW. A
+power-down pin turns it off with the electrode still held at ``vref``, and a three-flop
+sequencer wakes it in a fixed order from the 10 kHz clock that also drives its dynamic element
+matching.
+
+Design
+------
+
+A folded-cascode OTA compares ``vref`` with the follower node ``sense`` and drives the gates of
+an NMOS and a PMOS source follower (class B). Their sources form ``sense``, which reaches
+``we`` through a 5 kOhm isolation resistor and the switch S_WE. Current that the IP sources
+into the cell flows from ``vdd`` through the PMOS mirror's input and the NMOS follower, and
+current that it sinks flows through the PMOS follower into the NMOS mirror's input. Both
+mirrors are regulated cascodes of unity ratio, and their outputs meet at ``out``. A standing
+current of a few nA runs from the PMOS mirror's input to the NMOS mirror's input, so that the
+idle mirror never turns off, and cancels at the output.
+
+The critical pair of each mirror is swapped by a crossbar in the pair's drains at the level
+of the gated swap clock, so the pair's mismatch cancels to first order over whole clock
+periods. Each pair is drawn as four equal fingers in common centroid with dummies at both
+ends.
+
+.. code-block:: text
+
+               ┌─────┐ gate  ┌────┐ drain ──► mirror_p input ─┐  ┌──────────┐
+    vref ─────►│ ota ├──────►│ Mn │                           ├─►│ mirror_p ├─┐
+    sense ────►│     │       │ Mp │ drain ──► mirror_n input ─┘  │ mirror_n ├─┴──► out
+               └─────┘       └─┬──┘                              └────▲─────┘
+                               │ sense                                │ phases
+               vref ── S_PRE ──┤                             swap_driver ◄── swap
+                               └── R_iso ── S_WE ──┬── we
+                                     vref ── S_HOLD┘
+    ibias ──► bias ──► every block
+    pd, swap_clk ──► sequencer ──► connect, swap      pd ──► enable_delay ──► bias_en
+
+Pins
+----
+
+=========== ============ ===================================================================
+Pin         Type         Function
+=========== ============ ===================================================================
+vdd, vss    supply       1.62 to 1.98 V, shared with the microcontroller's core
+vref        analog in    working-electrode potential, vdd/2, from the system reference
+we          analog       working electrode
+out         analog out   output current, +I or -I, held between 0.5 and 1.1 V by the ADC
+ibias       analog in    100 nA into the pin from a PMOS current source on vdd
+swap_clk    digital in   10 kHz, 50 % duty
+pd          digital in   power-down, asserted high
+=========== ============ ===================================================================
+
+Operating conditions
+--------------------
+
+======================================== ======================= ==========================
+Condition                                Range                   Note
+======================================== ======================= ==========================
+Supply                                   1.62 to 1.98 V
+Temperature                              0 to 70 C
+Cell current                             -350 to +350 nA         positive out of ``we``
+Output voltage                           0.5 to 1.1 V            held by the ADC's input
+Reference current at ``ibias``           100 nA
+Swap clock                               10 kHz, 50 % duty       running while awake
+Electrode                                see Electrode range
+======================================== ======================= ==========================
+
+Results
+-------
+
+Every figure below comes from run R25 (``.ci/run`` in a fresh clone, the project's sign-off
+on every row) unless the table names another run. The corners are tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and ff_hot_high_rc (ff,
+1.62 V, 70 C, high R and C). "Extracted" means that the top cell, with the routed sequencer as
+the kit's cells, was simulated with both mirrors and the swap driver from their extracted
+layouts (capacitance only) and every other block from its schematic with estimated wire
+loads. The supply rejection, noise and loop benches run the core with static enables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 10
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_hot_high_rc
+     - Source
+   * - Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V
+     - +-1.5 %
+     - -0.12 to +0.17 %
+     - -0.13 to +0.21 %
+     - -0.22 to +0.13 %
+     -
+     - extracted
+   * - Gain error at +-100 nA, nominal devices
+     - +-1.5 %
+     - -0.04 to +0.01 %
+     - -0.02 to -0.00 %
+     - -0.11 to +0.02 %
+     - -0.08 to +0.01 %
+     - extracted
+   * - Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA
+     - at least 46 dB
+     - 57.5 dB
+     - 51.3 dB
+     - 59.2 dB
+     - 57.3 dB
+     - extracted
+   * - Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states
+     - at most 20 pA
+     - 10.0 pA
+     - 9.6 pA
+     - 10.9 pA
+     - 10.6 pA
+     - extracted
+   * - Wake-up to 1 % of the final output at +-100 nA from ``pd`` falling, both clock phases, OTA offset 0 and +-3 mV
+     - at most 200 us
+     - 150.1 us
+     - 160.0 us
+     - 138.5 us
+     - 146.3 us (145.6 us at 1.98 V)
+     - extracted
+   * - Working-electrode excursion at the wake-up and power-down edges, cell at rest
+     - +-20 mV
+     - -0.25 to +0.90 mV
+     - -0.34 to +0.77 mV
+     - -0.25 to +0.98 mV
+     - -0.23 to +0.85 mV
+     - extracted
+   * - Power-down supply current, reference source and routed sequencer included
+     - at most 20 nA
+     -
+     -
+     - 3.52 nA (analog 1.83, logic 1.70)
+     -
+     - extracted
+   * - Quiescent power, swap running, reference source included
+     - at most 12 uW
+     - 5.06 uW
+     -
+     -
+     -
+     - extracted
+   * - Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection
+     - at least 45 deg
+     - 63.8 deg
+     - 65.8 deg
+     - 64.5 deg
+     - 65.0 deg
+     - extracted
+   * - Mirrors' regulation-loop phase margin, +-10 pA to +-350 nA
+     - at least 45 deg
+     - 65.0 deg
+     - 67.0 deg
+     - 60.5 deg
+     - 65.8 deg
+     - extracted
+   * - ``bias_en`` delay after ``pd`` rises, at 1.62 and 1.98 V
+     - 50 to 250 ns
+     - 94.8 to 131.8 ns
+     - 100.4 to 145.9 ns
+     - 94.7 to 126.1 ns
+     - 94.7 to 126.1 ns
+     - schematic
+   * - Model's averaged gain at +-100 nA against the transistors'
+     - +-0.5 %
+     - +0.018 %
+     - +0.003 %
+     - +0.034 %
+     - +0.026 %
+     - model and extracted
+   * - Model's own gain error at +-100 nA
+     - +-1.5 %
+     - -0.032 %
+     - -0.014 %
+     - -0.080 %
+     - -0.058 %
+     - model
+   * - Gain error at +-1 nA, nominal devices (stretch)
+     - +-5 %
+     - -2.35 to +2.07 %
+     - -0.58 to +0.55 %
+     - -7.42 to +6.64 %
+     - -5.17 to +4.57 %
+     - extracted
+   * - Input-referred noise (stretch)
+     - at most 8 pA
+     - 10.0 pA
+     - 9.6 pA
+     - 10.9 pA
+     - 10.6 pA
+     - extracted
+   * - Output current at zero cell current, 2 ms after connection
+     - +-50 pA (stretch)
+     - +30.0 pA
+     - +17.8 pA
+     - +70.3 pA
+     - +48.6 pA
+     - extracted
+   * - Worst error over one swap period on a +20 to -20 nA ramp at 1 nA per period
+     - none
+     - 1.90 nA
+     - 2.93 nA
+     - 0.55 nA
+     - 0.56 nA
+     - extracted
+   * - Time within 0.3 nA of zero on that ramp (60 us for an ideal conveyor)
+     - none
+     - 180.5 us
+     - 295.5 us
+     - 61.0 us
+     - 61.4 us
+     - extracted
+
+The sequencer's figures do not depend on the analog corner. Its self-checking bench around
+the model (wake-up at both clock phases, power-down with the clock running and stopped, a
+``pd`` pulse shorter than a clock period, ``pd`` raised during the wait) found no failure, and
+its reset test in Icarus, on the RTL and on the routed netlist, found no unknown output. The
+stock OpenROAD flow routed it on sky130hd with no routing or antenna violation, a worst setup
+slack of 18.3 ns at the slow corner (ss, 100 C, 1.60 V) and a worst hold slack of 0.31 ns at the
+fast corner (ff, -40 C, 1.95 V), both with 5 % derates. The routed block is 41 x 41 um and holds
+three flops, two AND gates, an inverter and a tie cell, with 13 tap and 101 fill cells.
+
+The drawn cells are clean in DRC (the kit's KLayout deck and Magic) and match their
+schematics in LVS (R25).
+
+=========== ================== ========= ================================================
+Cell        Size               Area      Copy error at 100 nA, 10 samples, three corners
+=========== ================== ========= ================================================
+mirror_p    43.73 x 42.08 um   1840 um²  -0.10 to +0.16 %
+mirror_n    24.16 x 48.67 um   1176 um²  -0.31 to +0.08 %
+swap_driver 42.66 x 7.03 um    300 um²   drawn with both mirrors
+=========== ================== ========= ================================================
+
+Curves
+------
+
+Gain error against current
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+.. image:: gain_sweep.png
+
+The model's gain error from 10 pA to 350 nA at tt, a point per third of a decade at both
+signs, with the transistors' figures at 1, 10, 100 and 350 nA (nominal devices, out at
+0.8 V), from ``make sweep`` (R23). The model reads +2.27 and -2.29 % at +-1 nA where the
+transistors read +2.07 and -2.35 %, and +0.023 and -0.032 % at +-100 nA where they read +0.005
+and -0.036 %. Below about 1 nA the error is set by the output offset, which is mostly the
+charge of the swap edges, so it falls as 1/I. The model passes 5 % at +453 and -457 pA.
+
+Cyclic voltammetry
+^^^^^^^^^^^^^^^^^^
+
+.. image:: cv.png
+
+A 0.7 V peak-to-peak triangle at 100 mV/s on the Randles cell's counter node (Rct 1 MOhm,
+Cdl 1 nF), one whole 14 s cycle from a vertex, in the model at tt, from ``make cv`` (R24). The
+cell current sweeps from -350 to +350 nA and changes sign on each sweep, and the capacitive
+current of 100 pA reverses at each vertex. Away from the crossing (at least 1 nA) the worst
+error over a swap period is -2.28 % at -1.0 nA, and near the crossing the output leads the
+cell current by the offset, +22.8 pA. On the second release's crossing ramp (+20 to -20 nA at
+1 nA per period), the model gives a worst period error of 1.91 nA and stays within 0.3 nA of
+zero for 185.4 us, where the transistors give 1.90 nA and 180.5 us.
+
+Wake-up
+^^^^^^^
+
+.. image:: wakeup_tt.png
+
+The output current at +-100 nA at tt from ``pd`` falling at 50.5 us, just after a clock edge,
+with no OTA offset, from ``make curves`` (R19). The electrode is connected at the second edge
+and the output settles within 1 % 112 us (+100 nA) and 134 us (-100 nA) after the request.
+The spikes are the swap edges.
+
+Supply rejection
+^^^^^^^^^^^^^^^^
+
+.. image:: psrr_tt.png
+
+The working electrode's rejection of ripple on ``vdd`` from 1 Hz to 100 kHz at tt, from
+``make curves`` (R19). The worst point is at 1 Hz.
+
+Noise
+^^^^^
+
+.. image:: noise_tt.png
+
+The input-referred current noise density at 10 nA at tt in both swap states, from ``make
+curves`` (R19), estimated from .noise. It integrates to 9.96 pA from 1 Hz to 1 kHz.
+
+Layout
+^^^^^^
+
+.. image:: mirror_p.png
+
+.. image:: mirror_n.png
+
+.. image:: swap_driver.png
+
+Each critical pair is drawn as four equal fingers in A B B A with a dummy at each end and a
+guard ring, and the crossbar's four switches sit symmetrically under the pair. The pictures
+are written by ``make pictures`` from the layouts of R25.
+
+Integration
+-----------
+
+``vref`` must come from a low-impedance reference at vdd/2. In power-down and until the
+electrode is connected, S_HOLD ties ``we`` to ``vref``, so the reference sinks or sources the
+whole cell current (up to 350 nA) and keeps the electrode polarized. While the IP is awake,
+``vref`` also carries the standing source's two replica currents of about 20 nA, one into the
+pin and one out of it, so the reference must hold its level with either sign of load.
+
+``ibias`` takes 100 nA into the pin from a PMOS current source on ``vdd`` (the benches use a
+pfet_01v8 of W = 2, L = 4 mirrored from a diode). In power-down the bias cell opens the pin's
+path, so the pin rises to ``vdd`` and the source stops. The reference current counts in the
+power figures above.
+
+``swap_clk`` must run at 10 kHz with 50 % duty while the IP wakes and works. The swap follows
+the clock's level, so one swap period is one clock period, and the averaged gain holds over
+whole periods. The benches drive it with 2 ns edges through 500 Ohm.
+
+``out`` must be held between 0.5 and 1.1 V, for example by the ADC's input. Each swap edge
+moves a short charge spike on ``out``, so an ADC should integrate over whole clock periods, or
+blank 2 us after each edge as the wake-up figure does.
+
+Power-up and power-down
+^^^^^^^^^^^^^^^^^^^^^^^
+
+Release ``pd`` with ``swap_clk`` running. The bias and the OTA start at once. The sequencer
+connects the electrode at the second clock edge after ``pd`` falls (50 to 100 us later), and
+starts the swap at the falling edge that follows. The output settles to 1 % within the
+wake-up figure below from the release.
+
+Raise ``pd`` at any time, with or without the clock. ``connect`` and the swap stop at once,
+S_HOLD closes before S_WE opens, and the bias falls about 100 ns later, so the followers are
+isolated before their bias collapses. A ``pd`` pulse shorter than a clock period restarts the
+sequence.
+
+=================================== ======================= ===================================
+Event                               Time                    Note
+=================================== ======================= ===================================
+bias on after ``pd`` falls          3 ns                    enable delay bench, tt
+electrode connected                 second clock edge       50 to 100 us after ``pd`` falls
+swap started                        next falling edge       after the connection
+output within 1 %                   see wake-up             from ``pd`` falling
+connect and swap off                a few gate delays       after ``pd`` rises
+bias off after ``pd`` rises         95 to 146 ns            enable delay bench, every corner
+=================================== ======================= ===================================
+
+Electrode range
+---------------
+
+The wake-up and loop figures below hold with the bench's Randles cell (Rs 1 kOhm, Cdl 1 nF,
+Rct = 100 mV over the cell current) and the loop's Rs of 100 Ohm to 10 kOhm. Cdl sets both the
+loop's zero with R_iso and the time that the cell current takes to move from the hold path to
+the conveyor at connection, so the rows hold only over a band of Cdl. The band was measured by
+``make electrode-range`` (R26), which runs the wake-up bench at tt and ss_cold and the loop
+bench at tt, ss_cold and ff_hot over a grid of Cdl and Rs with nominal devices, and writes
+``doc/electrode_range.csv``.
+
+Both rows hold for Cdl 0.5 to 1 nF with Rs from 100 Ohm to 10 kOhm, and over a wider band
+where Rs is lower.
+
+========== ===================== ========================================================
+Rs         Cdl for both rows     Edge
+========== ===================== ========================================================
+100 Ohm    0.5 to 2 nF           loop 50.1 deg at 0.5 nF (39.8 deg at 0.3 nF), wake-up
+                                 197.7 us at 2 nF
+1 kOhm     0.5 to 1.5 nF         loop 53.9 deg at 0.5 nF (43.0 deg at 0.3 nF), wake-up
+                                 172.0 us at 1.5 nF (209.0 us at 2 nF)
+10 kOhm    0.2 to 1 nF           loop 53.7 deg at 0.2 nF (39.8 deg at 0.1 nF), wake-up
+                                 193.5 us at 1 nF (242.4 us at 1.5 nF)
+========== ===================== ========================================================
+
+Below the band the loop margin falls under 45 degrees at ff_hot near -10 nA, because the zero
+that R_iso and Rs make with Cdl moves above the OTA's pole. Above it the wake-up at ss_cold
+passes 200 us, because the cell current takes longer to move from the hold path to the
+conveyor at connection. The mirrors' loop margin (60.5 degrees) and the pre-connect margin
+(85.7 degrees) do not depend on Cdl.
+
+Known limits
+------------
+
+The conveyor's output carries a small positive offset at zero cell current, mostly charge
+that the crossbar's switches move into the PMOS mirror's input at each swap edge, and at ff,
+70 C the PMOS pair's low Vsg at a few nA, which turns the regulation amplifier's offset into
+a gain error. The offset sets the low-current end of the range.
+
+=================================== ================ ===========================================
+Limit                               Figure           Cause and attempts
+=================================== ================ ===========================================
+Gain error at +-1 nA (stretch,      -7.4 to +6.6 %   the output offset below; met at tt
++-5 %)                              at ff_hot        (+-2.4 %) and ss_cold (+-0.6 %)
+Output offset at zero cell current  +70.3 pA at      swap-edge charge into the PMOS mirror's
+(stretch, +-50 pA)                  ff_hot           input and the PMOS pair below saturation
+                                                     at ff, 70 C; two attempts with the standing
+                                                     current (+58 and +54 pA on the schematic)
+Noise (stretch, 8 pA)               10.9 pA at       the OTA's input pair, whose larger area
+                                    ff_hot           costs loop margin at 350 nA
+Low-current end                     5 % at about     the model's sweep at tt (R23); at ff_hot
+                                    +-0.45 nA        the offset is 2.3 times larger
+=================================== ================ ===========================================
+
+All figures in this table are from R25 unless it names another run.
+
+The noise figure is an estimate from .noise in both swap states, because ngspice has no
+periodic noise analysis. The OTA's input pair gives the largest share, and a larger pair
+costs loop margin at 350 nA.
+
+The working electrode sits at ``sense`` less the drop across R_iso and S_WE, so its potential
+moves by about 2.1 mV at 350 nA (R_iso 5.5 kOhm and Ron 0.33 kOhm at tt, from the model's block
+simulations, R25), which the system must allow for.

@@ -11,6 +11,13 @@ copy it, so it cancels at the output. The critical pair of each mirror is swappe
 10 kHz clock (dynamic element matching), so the pair's mismatch cancels over whole swap
 periods.
 
+The top cell `conveyor` adds a power-down pin `pd` and the clock pin `swap_clk`. A
+three-flop sequencer, synthesized and routed with the kit's stock OpenROAD flow and simulated
+as the kit's cells, connects the electrode at the second clock edge after `pd` falls and then
+starts the swap. An analog enable delay drops the bias about 100 ns after `pd` rises. A
+real-number SystemVerilog model, whose parameters come from block simulations at each corner,
+runs the long records.
+
 ```
             ┌─────┐ gate  ┌────┐ drain ──► mirror_p input ─┐  ┌──────────┐
  vref ─────►│ ota ├──────►│ Mn │                           ├─►│ mirror_p ├─┐
@@ -20,66 +27,69 @@ periods.
             vref ── S_PRE ──┤                             swap_driver ◄── swap
                             └── R_iso ── S_WE ──┬── we
                                   vref ── S_HOLD┘
- ibias ──► bias ──► every block                     bias_en, connect, swap: core pins
+ ibias ──► bias ──► every block
+ pd, swap_clk ──► sequencer ──► connect, swap        pd ──► enable_delay ──► bias_en
 ```
+
+The datasheet, `doc/datasheet.rst`, is the user guide: pins, operating conditions,
+integration, the full results table with each figure's limit, corners, source and run, and
+the curves.
 
 ## Results
 
-Every transistor row simulates both mirrors and the swap driver from their extracted layouts
-(capacitance only), and every other block from its schematic, in ngspice. The run names are
-listed below the tables. Rows that are not met are listed with their reasons in
-`signoff/pending`.
+Every transistor row simulates the top cell (or, for supply rejection, noise and the loop,
+the core) with both mirrors and the swap driver from their extracted layouts (capacitance
+only), the sequencer as the routed kit cells, and every other block from its schematic, in
+ngspice. The table gives the worst figure over the four corners of run R25 (`.ci/run` in a
+fresh clone). The datasheet gives each corner and each source. Rows that are not met are
+listed with their reasons in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | ff_hot_high_rc | Status | Run |
-|---|---|---|---|---|---|---|---|
-| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.09 to +0.14 % | -0.09 to +0.16 % | -0.24 to +0.19 % | | met, extracted | R13 |
-| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.04 to +0.01 % | -0.02 to -0.00 % | -0.11 to +0.03 % | -0.09 to +0.01 % | met, extracted | R13 |
-| Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA | at least 46 dB | 57.5 dB | 51.3 dB | 59.2 dB | 57.3 dB | met, extracted | R13 |
-| Input-referred current noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 10.0 pA | 9.6 pA | 10.9 pA | 10.6 pA | met, extracted | R13 |
-| Wake-up to 1 % of the final output at +-100 nA, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 150.1 us | 160.0 us | 138.5 us | 146.3 us (145.5 us at 1.98 V) | met, extracted | R13 |
-| Working-electrode excursion at the wake-up and power-down edges, cell at rest | within +-20 mV | -0.15 to +0.41 mV | -0.26 to +0.14 mV | -0.30 to +0.80 mV | -0.24 to +0.55 mV | met, extracted | R13 |
-| Power-down supply current, reference source and three kit flops included | at most 20 nA | | | 3.9 nA (analog 1.8, logic 2.1) | | met, extracted | R13 |
-| Quiescent power, swap running, reference source included | at most 12 uW | 5.06 uW | | | | met, extracted | R13 |
-| Loop phase margin at +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.8 deg | 65.8 deg | 64.5 deg | 65.0 deg | met, extracted | R13 |
-| Mirrors' regulation-loop phase margin at +-10 pA to +-350 nA | at least 45 deg | 65.0 deg | 67.0 deg | 60.5 deg | 65.8 deg | met, extracted | R13 |
-| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -2.4 to +2.2 % | -0.6 to +0.6 % | -7.7 to +6.8 % | -5.4 to +4.8 % | missed at ff | R13 |
-| Input-referred current noise (stretch) | at most 8 pA | 10.0 pA | 9.6 pA | 10.9 pA | 10.6 pA | missed | R13 |
-| Output current at zero cell current (stretch of the project's own) | within +-50 pA | +30.1 pA | +17.8 pA | +70.2 pA | +48.5 pA | missed at ff_hot | R13 |
-| Worst per-period error on a +20 to -20 nA ramp over 4 ms (no limit) | | 1.90 nA | 2.93 nA | 0.56 nA | 0.57 nA | measured | R13 |
-| Time the electrode current stays within 0.3 nA of zero on that ramp, 60 us ideal (no limit) | | 180.5 us | 295.5 us | 61.0 us | 61.4 us | measured | R13 |
-| Model against transistors, sequencer bench, reset test, flow slack and violations | | | | | | not built yet | |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.22 to +0.21 % | ff_hot, ss_cold | met |
+| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.11 to +0.02 % | ff_hot | met |
+| Working-electrode supply rejection, 1 Hz to 100 kHz | at least 46 dB | 51.3 dB | ss_cold, +100 nA | met |
+| Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 10.9 pA | ff_hot | met |
+| Wake-up to 1 % of the final output from pd falling, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 160.0 us | ss_cold, -100 nA | met |
+| Wake-up at ff, 1.98 V, 70 C, high R and C (row of the project's own) | at most 200 us | 145.6 us | ff_hot_high_rc | met |
+| Working-electrode excursion at the wake-up and power-down edges | within +-20 mV | -0.34 to +0.98 mV | ss_cold, ff_hot | met |
+| Power-down supply current, reference source and routed sequencer included | at most 20 nA | 3.52 nA (analog 1.83, logic 1.70) | ff_hot | met |
+| Quiescent power, swap running, reference source included | at most 12 uW | 5.06 uW | tt | met |
+| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.8 deg | tt, 350 nA | met |
+| Mirrors' regulation-loop phase margin | at least 45 deg | 60.5 deg | ff_hot, 350 nA | met |
+| Model against transistors, averaged gain at +-100 nA | within +-0.5 % | +0.034 % | ff_hot | met |
+| Model's own gain error at +-100 nA (row of the project's own) | within +-1.5 % | -0.080 % | ff_hot | met |
+| Sequencer bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | met |
+| Routed sequencer: setup slack (slow), hold slack (fast), violations | at least 0, 0, at most 0 | 18.3 ns, 0.31 ns, 0 | flow | met |
+| bias_en delay after pd rises (row of the project's own), 1.62 and 1.98 V | 50 to 250 ns | 94.7 to 145.9 ns | ff_hot, ss_cold | met |
+| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -7.4 to +6.6 % | ff_hot | missed at ff_hot and ff_hot_high_rc |
+| Input-referred noise (stretch) | at most 8 pA | 10.9 pA | ff_hot | missed |
+| Output current at zero cell current (stretch of the project's own) | within +-50 pA | +70.3 pA | ff_hot | missed at ff_hot |
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff,
-1.98 V, 70 C, low R and C) and the project's own fourth corner ff_hot_high_rc (ff, 1.62 V,
-70 C, high R and C), where the first release's wake-up was slowest. The wake-up at
-1.98 V is a row of its own at that corner. The offset at ss_cold includes 12 pA of electrode
-current that is still settling (the bench prints it as input_pa). At the main job's output
-voltage of 0.8 V the gain error at tt is +0.006 % at +100 nA and -0.038 % at -100 nA (R16).
+The planted faults were all caught in R25: the half-width pair finger (function_typical
++3.76 %), the grounded standing-source stack (the model's gain error -4.6 to -7.9 % at every
+corner), connect at the first clock edge (19 failed checks of the sequencer bench), and the
+exchanged crossbar gates in mirror_n's layout (its LVS).
 
 Each drawn cell has its own configuration of kind analog, which runs DRC (KLayout and
 Magic), LVS and extraction, and one row on the mirror with the swap driver alone.
 
 | Cell | Size | Area | Copy error at 100 nA, 10 samples, three corners (limit +-1.5 %) | Run |
 |---|---|---|---|---|
-| mirror_p | 43.73 x 42.08 um | 1840 um² | -0.10 to +0.16 %, worst at ss_cold | R15 |
-| R17 | `.ci/run` in a fresh clone of commit 9f4be43 (the measurements' shared column check and documents only changed since R15), the same way: 101 tests passed, every conveyor and mirror figure equal to R15's, the same verdicts and both planted faults caught, 6 min 19 s on 8 cores | closing check |
-| mirror_n | 24.16 x 48.67 um | 1176 um² | -0.31 to +0.08 %, worst at ss_cold | R15 |
-| swap_driver | 42.66 x 7.03 um | 300 um² | checked in both configurations | R15 |
+| mirror_p | 43.73 x 42.08 um | 1840 um² | -0.10 to +0.16 %, worst at ss_cold | R25 |
+| mirror_n | 24.16 x 48.67 um | 1176 um² | -0.31 to +0.08 %, worst at ss_cold | R25 |
+| swap_driver | 42.66 x 7.03 um | 300 um² | checked in both configurations | R25 |
 
 ![PMOS mirror](doc/mirror_p.png)
 
 The pictures `doc/mirror_p.png`, `doc/mirror_n.png` and `doc/swap_driver.png` are written by
-`make pictures` (scripts/layout_png.py in KLayout). Extraction moved the figures little
-(R12 on the schematic against R13 extracted): the worst nominal gain error from -0.09 to
--0.11 %, the worst mirror loop margin from 62.5 to 60.5 degrees, the worst loop margin from
-63.7 to 63.8 degrees, and the worst wake-up from 157.5 to 160.0 us. The offset at ff_hot
-rose from +57 to +70 pA.
+`make pictures` (scripts/layout_png.py in KLayout).
 
 ### Corner crossings
 
 Every transistor bench and each block's own bench ran once outside CI at the crossings that
-the specification's ranges allow (R14, nominal devices, drawn cells extracted), and the
-fourth corner runs in CI (R13). Every binding row is met at each of them. The quiescent and
+the specification's ranges allow (R14, nominal devices, drawn cells extracted, on the second
+release's core with the benches driving its enables), and the fourth corner runs in CI. Every binding row is met at each of them. The quiescent and
 power-down rows, whose limits hold at tt and at ff_hot, are printed here for reference.
 
 | Crossing | Gain error at +-100 nA | Supply rejection | Noise | Wake-up | Excursion | Loop margin | Mirror loop margin | Power-down current | Quiescent power | Offset |
@@ -95,6 +105,13 @@ mirrors' block benches (-0.025 to -0.003 % at 100 nA) ran at every crossing. The
 follower bench sets its own temperature for hand runs, so at the two 0 C crossings it ran
 from a copy without that line.
 
+With the top cell, the excursion bench, which wakes the conveyor and powers it down through
+the routed sequencer, and the enable delay's bench ran again at the same four crossings
+(R27). The excursion stayed within -0.27 and +0.96 mV, and bias_en fell 75.8 to 145.9 ns
+after pd, the shortest at ff, 0 C, 1.98 V.
+
+## Runs
+
 The runs that the figures in this repository name:
 
 | Run | What was run | Where |
@@ -106,16 +123,27 @@ The runs that the figures in this repository name:
 | R4 | `signoff sim signoff/conveyor.toml wakeup loop --corner ss_cold,tt,ff_hot` on commit 1e12f3a | design notes |
 | R5 | `signoff run signoff/conveyor.toml` on commit 0de3288, 2 min 49 s on 8 cores | design notes, design review |
 | R6 | `make gain` on commit 0de3288, which wrote the first release's `doc/gain_tt.png` | first release's results |
-| R16 | `make gain` on commit 475343d, mirrors extracted, which wrote `doc/gain_tt.png`: +0.006 % at +100 nA and -0.038 % at -100 nA, out at 0.8 V | this page |
+| R7 | `.ci/run` in a fresh clone of commit fbd260d beside a read-only copy of the shared folder, with an empty HOME: 63 tests passed, `SIGNOFF OPEN`, 2 min 45 s | closing check of the first cut |
 | R8 | `signoff sim` of every bench at ff_hot with vdd = 1.62 V, nominal devices, on the circuits of commit 0de3288: every binding row met | first release's corner crossings |
 | R9 | `signoff sim` of every bench at ss_cold with 70 C, nominal devices, on the circuits of commit 0de3288: every binding row met | first release's corner crossings |
 | R10 | `signoff sim` of every bench at ss with low R and C (1.62 V, 0 C) and ff with high R and C (1.98 V, 70 C), on the circuits of commit 0de3288: every binding row met but the wake-up, 202.0 us at ff with high R and C | design notes, design review |
-| R7 | `.ci/run` in a fresh clone of commit fbd260d beside a read-only copy of the shared folder, with an empty HOME: 63 tests passed, `SIGNOFF OPEN`, 2 min 45 s | closing check of the first cut |
 | R11 | `.ci/run` in a fresh clone of commit 1c5f1fe, the same way: 63 tests passed, `SIGNOFF OPEN`, 2 min 36 s | first release's results |
 | R12 | `signoff sim` on single benches at one to four corners, and scratch probe decks (standing current, mirror currents, swap held or at 5 kHz, the PMOS mirror's block bench with the swap held), on the schematic mirrors of commits a9ed679 to 49cb226 and their working copies | design notes, design review |
 | R13 | `signoff run signoff/conveyor.toml` on commit 475343d (both mirrors and the swap driver extracted), 4 min 55 s on 8 cores: every binding transistor row met at four corners, the planted circuit fault caught | these tables, `signoff/pending`, design review |
 | R14 | `signoff sim` of every transistor bench and each block's bench, nominal devices, at four crossings in a scratch configuration that adds them, on the circuits of commit 475343d | corner crossings |
 | R15 | `.ci/run` in a fresh clone of commit 57c7705 beside a read-only copy of the shared folder, with an empty HOME: 100 tests passed; `SIGNOFF OPEN` on the conveyor with every binding transistor row met at four corners and the planted circuit fault caught; `SIGNOFF PASS` on mirror_n, with the planted layout fault caught by its LVS, and on mirror_p; 5 min 28 s on 8 cores | drawn cells, closing check |
+| R16 | `make gain` on commit 475343d, mirrors extracted, which wrote `doc/gain_tt.png`: +0.006 % at +100 nA and -0.038 % at -100 nA, out at 0.8 V | this page |
+| R17 | `.ci/run` in a fresh clone of commit 9f4be43 (the measurements' shared column check and documents only changed since R15), the same way: 101 tests passed, every conveyor and mirror figure equal to R15's, the same verdicts and both planted faults caught, 6 min 19 s on 8 cores | closing check |
+| R18 | `make flow`, and `signoff sim` of the flow and logic benches in a scratch configuration, while the flow was set up, on the working copies after commit d691aac | design notes |
+| R19 | `make curves` (the PNGs of the supply rejection, noise and wake-up at tt), and `signoff sim signoff/conveyor.toml BENCH --corner C --samples 0` on the top cell's gain (tt), wake-up (tt, ss_cold), excursion (tt), power-down (ff_hot) and power (tt) benches, the enable delay's bench at four corners and two supplies, and the model bench at each corner in a scratch configuration, on the working copies of commits 7c747c9 and 64ee946 | datasheet |
+| R20 | `signoff run signoff/conveyor.toml -j 5` on commit 64ee946, beside other runs: 8 of the 120 gain runs gave no figure, because the swap started late | design notes |
+| R21 | probe decks of the sequencer alone and inside the gain bench at ff_hot, then `signoff sim` of the gain bench at reltol 1e-4 with 10 mismatch samples at tt and ss_cold and 3 at ff_hot, and of the offset bench at ff_hot, on the working copy of commit cbd7ce6 | design notes |
+| R22 | `signoff run signoff/conveyor.toml -j 5` on commit cbd7ce6, beside other runs, with the model's block decks edited while it ran: every transistor row met, the model rows gave no figure | not cited for figures |
+| R23 | `make sweep` on the working copy of commit cbd7ce6 with the model's offset taken with the swap running, as committed in b19ce77: `doc/gain_sweep.png`, `doc/gain_sweep.csv` | datasheet |
+| R24 | `make cv` on the same working copy: `doc/cv.png`, `doc/cv_crossing.csv` | datasheet |
+| R25 | `.ci/run` in a fresh clone of commit dc451a6 beside a read-only copy of the shared folder, with an empty HOME, while the electrode range (R26) and the crossings (R27) ran beside it: 336 tests passed; `SIGNOFF PASS` on the conveyor (every row met, the stretch rows printed, all three circuit and logic faults caught), on mirror_n (its layout fault caught by LVS) and on mirror_p; 22 min 47 s | results, datasheet, design review |
+| R26 | `make electrode-range` on the working copies of commits cbd7ce6 to dc451a6, with its ss_cold wake-up sweep run again at reltol 1e-4 and the table written from the runs by `scripts/electrode_range.py --skip-runs`: `doc/electrode_range.csv` | datasheet |
+| R27 | `signoff sim` of the excursion bench (wake-up and power-down of the top cell with the routed sequencer) and the enable delay's bench at the four crossings of R14, nominal devices, on commit dc451a6: excursion within -0.27 and +0.96 mV, enable delay 75.8 to 145.9 ns | corner crossings |
 
 ## Running it
 
@@ -124,24 +152,28 @@ On a fresh machine with the tools below, from the project's root:
 | Command | What it does |
 |---|---|
 | `make gain` | the main job: the `gain` bench at the typical corner, printing the gain error at +100 nA and -100 nA, and writing `doc/gain_tt.png` (output and input current over the eight averaged swap periods) |
+| `make flow` | runs the stock OpenROAD flow on `rtl/sequencer.sv` into `build/flow/` and writes the routed sequencer as SPICE instances of the kit's cells (`build/flow/sequencer.spice`) |
 | `make layouts` | runs the Magic scripts in `layout/` and writes the drawn cells' GDS to `build/layout/` |
 | `make pictures` | writes the layout pictures in `doc/` from that GDS |
+| `make curves` | runs the supply rejection, noise and wake-up benches at tt and writes `doc/psrr_tt.png`, `doc/noise_tt.png` and `doc/wakeup_tt.png` |
+| `make sweep` | the model's gain error from 10 pA to 350 nA with the transistors' figures at 1, 10, 100 and 350 nA, `doc/gain_sweep.png` and `doc/gain_sweep.csv` (about 7 minutes) |
+| `make cv` | the model's cyclic-voltammetry record and its crossing against the transistors' crossing bench, `doc/cv.png` and `doc/cv_crossing.csv` (about 5 minutes) |
+| `make electrode-range` | the wake-up and loop benches over a grid of Cdl and Rs, `doc/electrode_range.csv` (about 80 minutes on two cores) |
 | `make test` | the tests: the pytest suite, then `signoff run` on each configuration in `signoff/` (the conveyor, mirror_n and mirror_p) |
 
-One gain run (a 1 ms transient of the whole conveyor with the swap running) took 4.7 s of
-CPU at ss_cold, +100 nA, 1.1 V (the deck of run R5, nominal and with one mismatch sample,
-timed by hand with /usr/bin/time), against 40 s allowed. One offset or crossing run takes 28
-to 35 s of CPU (R12). Run R13, with 120 mismatch runs of the gain bench and the rows at four
-corners, took 4 min 55 s on 8 cores.
+Run R25, the whole `.ci/run` in a fresh clone, took 22 min 47 s on 8 cores (117 min of CPU),
+while two other simulations ran on the same machine for part of it. One gain run at ff_hot
+takes about 24 s of CPU at reltol 1e-4 (R21), against 40 s allowed.
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the
 project's machines and is not part of this repository. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
-list of open items, `signoff/pending`. The tests also need xschem, Magic, ngspice, the SKY130
-kit under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`. `.ci/run` installs
-the packages and runs `make test`.
+list of open items, `signoff/pending`. The build and tests also need xschem, Magic, ngspice,
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by default
+`/opt/orfs/flow`), the SKY130 kit under `$PDK_ROOT`, and Python 3 with the packages in
+`requirements.txt`. `.ci/run` installs the packages and runs `make test`.
 
-## Pins of the core
+## Pins
 
 | Pin | Type | Function |
 |---|---|---|
@@ -150,27 +182,29 @@ the packages and runs `make test`.
 | we | analog | working electrode |
 | out | analog out | output current, held between 0.5 and 1.1 V by the ADC |
 | ibias | analog in | 100 nA into the pin from the platform's PMOS source; the path opens in power-down |
-| bias_en | digital in | high to bias the IP; low is power-down |
-| connect | digital in | high connects the electrode to the conveyor; low holds it at vref |
-| swap | digital in | the gated 10 kHz swap phase |
+| swap_clk | digital in | 10 kHz, 50 % duty, running while the IP wakes and works |
+| pd | digital in | power-down, asserted high; power-down needs no clock |
 
-The sequencer that makes `bias_en`, `connect` and `swap` from `pd` and `swap_clk` is not
-built yet. The benches drive these pins with its worst-case timing: the electrode is
-connected at the second clock edge after the power-up request, and the swap starts at the
-edge after the next falling one.
+`conveyor_open` is the same cell with the OTA's reference brought out as a ninth pin
+(`ota_ref`), which the wake-up bench moves to stand for the OTA's offset. The core
+`conveyor_core` has `bias_en`, `connect` and `swap` in place of `pd` and `swap_clk`, and the
+supply rejection, noise and loop benches drive it with static enables.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem schematics of the leaf cells: bias, ota, follower, standing_source, mirror_n, mirror_p, swap_driver |
+| `cells/` | xschem schematics of the leaf cells: bias, ota, follower, standing_source, mirror_n, mirror_p, swap_driver, enable_delay |
 | `layout/` | the Magic scripts that draw mirror_n, mirror_p and swap_driver from the kit's device generators |
-| `spice/` | the assembly `conveyor_core`, hand-written SPICE |
-| `benches/` | the ngspice benches that signoff runs, their fixture, and `blocks/` with each block's own bench |
-| `scripts/` | the swap-period averaging (`swap_average.py`), the wake-up settle, offset and crossing measurements, the gain plot and the layout pictures |
+| `rtl/` | the sequencer, synthesizable SystemVerilog |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and hooks |
+| `spice/` | the assemblies `conveyor_core` and `conveyor`, hand-written SPICE |
+| `model/` | the real-number model of the conveyor and its testbench |
+| `benches/` | the ngspice benches that signoff runs, their fixture, `blocks/` with each block's own bench, `model/` with the model's block simulations and `logic/` with the sequencer's SystemVerilog benches |
+| `scripts/` | the product measurements and tools: swap-period averaging, wake-up settle, offset, crossing, the model bench and its records, the logic and flow benches, the routed-netlist writer, the electrode range and the plots |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, the noise-method known answer, and the planted faults in `tests/faults/` |
 | `signoff/` | the conveyor's configuration with its locked limits, one configuration of kind analog for each drawn mirror, and the list of open items |
-| `doc/` | the design review table, the design notes, the gain plot and the layout pictures |
+| `doc/` | the datasheet, the design review table, the design notes, the plots and the layout pictures |
 
 Each block bench in `benches/blocks/` runs by hand after `make netlists`, from its folder:
-`ngspice -b ota.sp` (or `bias_follower.sp`, `mirrors.sp`).
+`ngspice -b ota.sp` (or `bias_follower.sp`, `mirrors.sp`, `enable_delay.sp`).
