@@ -73,7 +73,7 @@ Results
 -------
 
 Every figure below comes from run R25 (``.ci/run`` in a fresh clone, the project's sign-off
-on every row) unless the table names another run. The closing run R28 on the final commit gave
+on every row) unless the table names another run. The closing run R28 on commit b964a88, after which only documents changed, gave
 the same figures. The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and ff_hot_high_rc (ff,
 1.62 V, 70 C, high R and C). "Extracted" means that the top cell, with the routed sequencer as
