@@ -121,7 +121,7 @@ cv: netlists layouts flow
 	  --csv doc/cv_crossing.csv --plot doc/cv.png
 
 # Electrode range of the wake-up and loop rows, nominal devices
-# One signoff sim runs at a time on two cores, and the whole grid takes about 80 minutes.
+# One signoff sim runs at a time on two cores, and the whole grid takes over an hour.
 electrode-range: netlists layouts flow
 	python3 scripts/electrode_range.py --jobs 2 --out build/electrode_range --table doc/electrode_range.csv
 

@@ -20,13 +20,13 @@ C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=pd_b}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=pd}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vss}
-T {weak pull-down sets the 100 ns delay} 340 40 0 0 0.2 0.2 {}
+T {L 16 makes a weak pull-down, about 100 ns into MC} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MC L=10 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=pd_b}
 C {lab_pin.sym} 620 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l12 lab=vss}
-T {gate capacitance held in inversion} 640 40 0 0 0.2 0.2 {}
+T {40 um2 of gate, about 0.34 pF held in inversion, with MIN1 sets the delay} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MIP2 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=pd_b}

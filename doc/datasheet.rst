@@ -4,7 +4,7 @@ Bidirectional current conveyor for SKY130
 The conveyor is an amperometric front end for a three-electrode sensor. It holds the working
 electrode (``we``) at half supply (``vref``) and copies the sensor's redox current, sourced or
 sunk, to a high-impedance output (``out``) for an on-chip ADC, with no offset current added and
-no trim. It runs from the microcontroller's 1.8 V core supply and draws about 5 uW. A
+no trim. It runs from the microcontroller's 1.8 V core supply and draws 5.06 uW at tt (R25). A
 power-down pin turns it off with the electrode still held at ``vref``, and a three-flop
 sequencer wakes it in a fixed order from the 10 kHz clock that also drives its dynamic element
 matching.
@@ -248,8 +248,8 @@ Gain error against current
 .. image:: gain_sweep.png
 
 The model's gain error from 10 pA to 350 nA at tt, a point per third of a decade at both
-signs, with the transistors' figures at 1, 10, 100 and 350 nA (nominal devices, out at
-0.8 V), from ``make sweep`` (R23). The model reads +2.27 and -2.29 % at +-1 nA where the
+signs, with the transistors' figures at 1, 10, 100 and 350 nA (nominal devices, mirrors
+extracted, out at 0.8 V), from ``make sweep`` (R23). The model reads +2.27 and -2.29 % at +-1 nA where the
 transistors read +2.07 and -2.35 %, and +0.023 and -0.032 % at +-100 nA where they read +0.005
 and -0.036 %. Below about 1 nA the error is set by the output offset, which is mostly the
 charge of the swap edges, so it falls as 1/I. The model passes 5 % at +453 and -457 pA.
@@ -274,7 +274,7 @@ Wake-up
 .. image:: wakeup_tt.png
 
 The output current at +-100 nA at tt from ``pd`` falling at 50.5 us, just after a clock edge,
-with no OTA offset, from ``make curves`` (R19). The electrode is connected at the second edge
+with no OTA offset, on transistors with the mirrors extracted, from ``make curves`` (R19). The electrode is connected at the second edge
 and the output settles within 1 % 112 us (+100 nA) and 134 us (-100 nA) after the request.
 The spikes are the swap edges.
 
@@ -283,16 +283,16 @@ Supply rejection
 
 .. image:: psrr_tt.png
 
-The working electrode's rejection of ripple on ``vdd`` from 1 Hz to 100 kHz at tt, from
-``make curves`` (R19). The worst point is at 1 Hz.
+The working electrode's rejection of ripple on ``vdd`` from 1 Hz to 100 kHz at tt, on
+transistors with the mirrors extracted, from ``make curves`` (R19). The worst point is at 1 Hz.
 
 Noise
 ^^^^^
 
 .. image:: noise_tt.png
 
-The input-referred current noise density at 10 nA at tt in both swap states, from ``make
-curves`` (R19), estimated from .noise. It integrates to 9.96 pA from 1 Hz to 1 kHz.
+The input-referred current noise density at 10 nA at tt in both swap states, on transistors
+with the mirrors extracted, from ``make curves`` (R19), estimated from .noise. It integrates to 9.96 pA from 1 Hz to 1 kHz.
 
 Layout
 ^^^^^^
@@ -335,33 +335,34 @@ Power-up and power-down
 Release ``pd`` with ``swap_clk`` running. The bias and the OTA start at once. The sequencer
 connects the electrode at the second clock edge after ``pd`` falls (50 to 100 us later), and
 starts the swap at the falling edge that follows. The output settles to 1 % within the
-wake-up figure below from the release.
+wake-up figure of the results table from the release.
 
 Raise ``pd`` at any time, with or without the clock. ``connect`` and the swap stop at once,
-S_HOLD closes before S_WE opens, and the bias falls about 100 ns later, so the followers are
+S_HOLD closes before S_WE opens, and the bias falls about 100 ns later (R25), so the followers are
 isolated before their bias collapses. A ``pd`` pulse shorter than a clock period restarts the
 sequence.
 
 =================================== ======================= ===================================
 Event                               Time                    Note
 =================================== ======================= ===================================
-bias on after ``pd`` falls          3 ns                    enable delay bench, tt
+bias on after ``pd`` falls          2.0 to 3.9 ns           enable delay bench, every corner, R25
 electrode connected                 second clock edge       50 to 100 us after ``pd`` falls
 swap started                        next falling edge       after the connection
 output within 1 %                   see wake-up             from ``pd`` falling
-connect and swap off                a few gate delays       after ``pd`` rises
-bias off after ``pd`` rises         95 to 146 ns            enable delay bench, every corner
+connect and swap off                at once                 not timed alone in transistors
+bias off after ``pd`` rises         94.7 to 145.9 ns        enable delay bench, every corner, R25
 =================================== ======================= ===================================
 
 Electrode range
 ---------------
 
-The wake-up and loop figures below hold with the bench's Randles cell (Rs 1 kOhm, Cdl 1 nF,
+The wake-up and loop figures of the results table hold with the bench's Randles cell (Rs 1 kOhm, Cdl 1 nF,
 Rct = 100 mV over the cell current) and the loop's Rs of 100 Ohm to 10 kOhm. Cdl sets both the
 loop's zero with R_iso and the time that the cell current takes to move from the hold path to
 the conveyor at connection, so the rows hold only over a band of Cdl. The band was measured by
 ``make electrode-range`` (R26), which runs the wake-up bench at tt and ss_cold and the loop
-bench at tt, ss_cold and ff_hot over a grid of Cdl and Rs with nominal devices, and writes
+bench at tt, ss_cold and ff_hot over a grid of Cdl and Rs on transistors with nominal devices
+and the mirrors extracted, and writes
 ``doc/electrode_range.csv``.
 
 Both rows hold for Cdl 0.5 to 1 nF with Rs from 100 Ohm to 10 kOhm, and over a wider band

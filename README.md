@@ -14,9 +14,9 @@ periods.
 The top cell `conveyor` adds a power-down pin `pd` and the clock pin `swap_clk`. A
 three-flop sequencer, synthesized and routed with the kit's stock OpenROAD flow and simulated
 as the kit's cells, connects the electrode at the second clock edge after `pd` falls and then
-starts the swap. An analog enable delay drops the bias about 100 ns after `pd` rises. A
-real-number SystemVerilog model, whose parameters come from block simulations at each corner,
-runs the long records.
+starts the swap. An analog enable delay drops the bias 94.7 to 145.9 ns after `pd` rises
+(R25). A real-number SystemVerilog model, whose parameters come from block simulations at
+each corner, runs the long records.
 
 ```
             ┌─────┐ gate  ┌────┐ drain ──► mirror_p input ─┐  ┌──────────┐
@@ -37,34 +37,34 @@ the curves.
 
 ## Results
 
-Every transistor row simulates the top cell (or, for supply rejection, noise and the loop,
-the core) with both mirrors and the swap driver from their extracted layouts (capacitance
-only), the sequencer as the routed kit cells, and every other block from its schematic, in
-ngspice. The table gives the worst figure over the four corners of run R25 (`.ci/run` in a
-fresh clone). The datasheet gives each corner and each source. Rows that are not met are
+Every transistor row marked "extracted" simulates the top cell (or, for supply rejection,
+noise and the loop, the core) with both mirrors and the swap driver from their extracted
+layouts (capacitance only), the sequencer as the routed kit cells, and every other block from
+its schematic, in ngspice. "Schematic" means the block alone from its schematic. The table
+gives the worst figure over the four corners of run R25 (`.ci/run` in a fresh clone). The datasheet gives each corner and each source. Rows that are not met are
 listed with their reasons in `signoff/pending`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.22 to +0.21 % | ff_hot, ss_cold | met |
-| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.11 to +0.02 % | ff_hot | met |
-| Working-electrode supply rejection, 1 Hz to 100 kHz | at least 46 dB | 51.3 dB | ss_cold, +100 nA | met |
-| Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 10.9 pA | ff_hot | met |
-| Wake-up to 1 % of the final output from pd falling, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 160.0 us | ss_cold, -100 nA | met |
-| Wake-up at ff, 1.98 V, 70 C, high R and C (row of the project's own) | at most 200 us | 145.6 us | ff_hot_high_rc | met |
-| Working-electrode excursion at the wake-up and power-down edges | within +-20 mV | -0.34 to +0.98 mV | ss_cold, ff_hot | met |
-| Power-down supply current, reference source and routed sequencer included | at most 20 nA | 3.52 nA (analog 1.83, logic 1.70) | ff_hot | met |
-| Quiescent power, swap running, reference source included | at most 12 uW | 5.06 uW | tt | met |
-| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.8 deg | tt, 350 nA | met |
-| Mirrors' regulation-loop phase margin | at least 45 deg | 60.5 deg | ff_hot, 350 nA | met |
-| Model against transistors, averaged gain at +-100 nA | within +-0.5 % | +0.034 % | ff_hot | met |
-| Model's own gain error at +-100 nA (row of the project's own) | within +-1.5 % | -0.080 % | ff_hot | met |
-| Sequencer bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | met |
-| Routed sequencer: setup slack (slow), hold slack (fast), violations | at least 0, 0, at most 0 | 18.3 ns, 0.31 ns, 0 | flow | met |
-| bias_en delay after pd rises (row of the project's own), 1.62 and 1.98 V | 50 to 250 ns | 94.7 to 145.9 ns | ff_hot, ss_cold | met |
-| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -7.4 to +6.6 % | ff_hot | missed at ff_hot and ff_hot_high_rc |
-| Input-referred noise (stretch) | at most 8 pA | 10.9 pA | ff_hot | missed |
-| Output current at zero cell current (stretch of the project's own) | within +-50 pA | +70.3 pA | ff_hot | missed at ff_hot |
+| Row | Limit | Worst figure | Where | Status | Source |
+|---|---|---|---|---|---|
+| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.22 to +0.21 % | ff_hot, ss_cold | met | extracted |
+| Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.11 to +0.02 % | ff_hot | met | extracted |
+| Working-electrode supply rejection, 1 Hz to 100 kHz | at least 46 dB | 51.3 dB | ss_cold, +100 nA | met | extracted |
+| Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 10.9 pA | ff_hot | met | extracted |
+| Wake-up to 1 % of the final output from pd falling, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 160.0 us | ss_cold, -100 nA | met | extracted |
+| Wake-up at ff, 1.98 V, 70 C, high R and C (row of the project's own) | at most 200 us | 145.6 us | ff_hot_high_rc | met | extracted |
+| Working-electrode excursion at the wake-up and power-down edges | within +-20 mV | -0.34 to +0.98 mV | ss_cold, ff_hot | met | extracted |
+| Power-down supply current, reference source and routed sequencer included | at most 20 nA | 3.52 nA (analog 1.83, logic 1.70) | ff_hot | met | extracted |
+| Quiescent power, swap running, reference source included | at most 12 uW | 5.06 uW | tt | met | extracted |
+| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.8 deg | tt, 350 nA | met | extracted |
+| Mirrors' regulation-loop phase margin | at least 45 deg | 60.5 deg | ff_hot, 350 nA | met | extracted |
+| Model against transistors, averaged gain at +-100 nA | within +-0.5 % | +0.034 % | ff_hot | met | model and extracted |
+| Model's own gain error at +-100 nA (row of the project's own) | within +-1.5 % | -0.080 % | ff_hot | met | model |
+| Sequencer bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | met | RTL in the model, and the routed netlist |
+| Routed sequencer: setup slack (slow), hold slack (fast), violations | at least 0, 0, at most 0 | 18.3 ns, 0.31 ns, 0 | flow | met | routed layout |
+| bias_en delay after pd rises (row of the project's own), 1.62 and 1.98 V | 50 to 250 ns | 94.7 to 145.9 ns | ff_hot, ss_cold | met | schematic |
+| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -7.4 to +6.6 % | ff_hot | missed at ff_hot and ff_hot_high_rc | extracted |
+| Input-referred noise (stretch) | at most 8 pA | 10.9 pA | ff_hot | missed | extracted |
+| Output current at zero cell current (stretch of the project's own) | within +-50 pA | +70.3 pA | ff_hot | missed at ff_hot | extracted |
 
 The planted faults were all caught in R25: the half-width pair finger (function_typical
 +3.76 %), the grounded standing-source stack (the model's gain error -4.6 to -7.9 % at every
@@ -157,9 +157,9 @@ On a fresh machine with the tools below, from the project's root:
 | `make layouts` | runs the Magic scripts in `layout/` and writes the drawn cells' GDS to `build/layout/` |
 | `make pictures` | writes the layout pictures in `doc/` from that GDS |
 | `make curves` | runs the supply rejection, noise and wake-up benches at tt and writes `doc/psrr_tt.png`, `doc/noise_tt.png` and `doc/wakeup_tt.png` |
-| `make sweep` | the model's gain error from 10 pA to 350 nA with the transistors' figures at 1, 10, 100 and 350 nA, `doc/gain_sweep.png` and `doc/gain_sweep.csv` (about 7 minutes) |
-| `make cv` | the model's cyclic-voltammetry record and its crossing against the transistors' crossing bench, `doc/cv.png` and `doc/cv_crossing.csv` (about 5 minutes) |
-| `make electrode-range` | the wake-up and loop benches over a grid of Cdl and Rs, `doc/electrode_range.csv` (about 80 minutes on two cores) |
+| `make sweep` | the model's gain error from 10 pA to 350 nA with the transistors' figures at 1, 10, 100 and 350 nA, `doc/gain_sweep.png` and `doc/gain_sweep.csv` |
+| `make cv` | the model's cyclic-voltammetry record and its crossing against the transistors' crossing bench, `doc/cv.png` and `doc/cv_crossing.csv` |
+| `make electrode-range` | the wake-up and loop benches over a grid of Cdl and Rs, `doc/electrode_range.csv` (over an hour on two cores, R26) |
 | `make test` | the tests: the pytest suite, then `signoff run` on each configuration in `signoff/` (the conveyor, mirror_n and mirror_p) |
 
 Run R28, the whole `.ci/run` in a fresh clone on an otherwise idle machine, took 18 min 46 s
