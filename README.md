@@ -145,6 +145,7 @@ The runs that the figures in this repository name:
 | R26 | `make electrode-range` on the working copies of commits cbd7ce6 to dc451a6, with its ss_cold wake-up sweep run again at reltol 1e-4 and the table written from the runs by `scripts/electrode_range.py --skip-runs`: `doc/electrode_range.csv` | datasheet |
 | R27 | `signoff sim` of the excursion bench (wake-up and power-down of the top cell with the routed sequencer) and the enable delay's bench at the four crossings of R14, nominal devices, on commit dc451a6: excursion within -0.27 and +0.96 mV, enable delay 75.8 to 145.9 ns | corner crossings |
 | R28 | `.ci/run` in a fresh clone of commit b964a88 (documents, the list of open items, a Makefile comment and the enable delay bench's hand-run lines changed since R25) beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 336 tests passed, every conveyor and mirror figure equal to R25's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 18 min 46 s on 8 cores | closing check |
+| R29 | `.ci/run` in a fresh clone of commit 6d74b98 (documents, a Makefile comment and two reason texts in the enable delay's schematic changed since R28) the same way, on an otherwise idle machine: 336 tests passed, every figure equal to R25's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 18 min 26 s on 8 cores | closing check |
 
 ## Running it
 
