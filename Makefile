@@ -72,7 +72,7 @@ signoff: netlists layouts flow
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Main job: gain error at +-100 nA, typical corner, and a plot of one run
-gain: netlists
+gain: netlists layouts flow
 	signoff sim signoff/conveyor.toml gain --corner tt --samples 0 --at vout=0.8
 	python3 scripts/plot_gain.py --dir $(GAIN_RUNS)/tt_iin_1e-07_vout_0.8 --output $(CURDIR)/doc/gain_tt.png
 

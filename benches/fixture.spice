@@ -2,7 +2,7 @@
 
 .include ../spice/conveyor.spice
 
-.param iin=100n vout=0.8 rs=1k cdl=1n ac_supply=0
+.param iin=100n vout=0.8 rs=1k cdl=1n ac_supply=0 iref=100n
 .param rct='0.1/max(abs(iin), 1e-15)' ecounter='vdd/2 - 0.1*sgn(iin)'
 
 * Supplies
@@ -10,10 +10,11 @@ vsupply vdd 0 dc {vdd} ac {ac_supply}
 vreference vref 0 {vdd/2}
 
 * Platform bias source
+* The platform's reference current has a tolerance of +-20 %, which iref sets.
 * The replica diode has its own supply so that the IP's supply current counts only the
 * source device, as on the chip.
 vreplica vddr 0 dc {vdd} ac {ac_supply}
-ireplica rgate 0 100n
+ireplica rgate 0 {iref}
 xreplica rgate rgate vddr vddr sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsource ibias rgate vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -3,7 +3,7 @@ Conveyor gain over whole swap periods
 .include top_drive.spice
 
 * Settling at low current
-* Below 5 nA the loop crosses the class-B gap and the idle mirror settles slowly, so 2 ms
+* Below 5 nA the loop gain is low and the idle mirror settles slowly, so 2 ms
 * more run ahead of the eight averaged periods. The binding rows' timing is unchanged.
 .param settle={abs(iin) < 5e-9 ? 2m : 0}
 .tran 20n {1001u + settle} 0 250n

@@ -4,25 +4,28 @@ K {}
 V {}
 S {}
 E {}
-T {Class-B follower and electrode switches} 0 -160 0 0 0.6 0.6 {}
+T {Class-AB follower and electrode switches} 0 -160 0 0 0.6 0.6 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vref}
-C {ipin.sym} -200 120 0 0 {name=p4 lab=gate}
+C {ipin.sym} -200 120 0 0 {name=p4 lab=gate_p}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=sense}
 C {iopin.sym} -200 200 0 0 {name=p6 lab=we}
 C {iopin.sym} -200 240 0 0 {name=p7 lab=dp}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=dn}
 C {ipin.sym} -200 320 0 0 {name=p9 lab=connect}
+C {ipin.sym} -200 360 0 0 {name=p10 lab=vbn}
+C {ipin.sym} -200 400 0 0 {name=p11 lab=vbp}
+C {ipin.sym} -200 440 0 0 {name=p12 lab=bias_en}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=Mn L=0.5 W=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=dp}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate_n}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sense}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=sense}
 T {isolated p-well (deep n-well), body at sense; Vgs 0.52 V at 350 nA ss_cold, 1 um2 gate} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=Mp L=0.5 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=sense}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 320 30 0 1 {name=l7 lab=dn}
 C {lab_pin.sym} 320 0 0 1 {name=l8 lab=sense}
 T {own n-well at sense; Vsg 0.52 V at 350 nA ss_cold, L=0.5 cuts its ff_hot leakage eightfold} 340 40 0 0 0.2 0.2 {}
@@ -30,7 +33,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=Riso L=4.6 model=res_high_
 C {lab_pin.sym} 600 -30 0 1 {name=l9 lab=sense}
 C {lab_pin.sym} 600 30 0 1 {name=l10 lab=weside}
 C {lab_pin.sym} 580 0 0 0 {name=l11 lab=vss}
-T {5 kOhm at tt: sets the loop zero with Rs and Cdl, and tau = (R_iso + Ron + Rs) Cdl of 7.6 us at ss_cold leaves room for the gate to cross the class-B gap at wake-up} 640 40 0 0 0.2 0.2 {}
+T {5.5 kOhm at tt: sets the loop zero with Rs and Cdl, and tau = (R_iso + Ron + Rs) Cdl of 7.6 us at ss_cold leaves room for the gates to settle at wake-up} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=Mwen L=0.15 W=8 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l12 lab=weside}
 C {lab_pin.sym} 880 0 0 0 {name=l13 lab=we_on}
@@ -360,3 +363,57 @@ C {lab_pin.sym} 580 2860 0 0 {name=l228 lab=hold_off}
 C {lab_pin.sym} 620 2890 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 620 2860 0 1 {name=l230 lab=vdd}
 T {33 fF, inverted while the S_HOLD pfet conducts} 640 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 3120 0 0 {name=Mrepn L=0.35 W=48 nf=1 mult=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 nrd=0.00604167 nrs=0.00604167 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 3090 0 1 {name=l231 lab=gate_n}
+C {lab_pin.sym} -20 3120 0 0 {name=l232 lab=gate_n}
+C {lab_pin.sym} 20 3150 0 1 {name=l233 lab=stack}
+C {lab_pin.sym} 20 3120 0 1 {name=l234 lab=stack}
+T {replica of Mn, 24 times as wide, in its own p-well at the stack node as Mn is at sense; L=0.35 against Mn's 0.5 brings Iq to 2.8 nA at tt and 2.0 nA at ss_cold (6.0 nA at ff_hot)} 40 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 3120 0 0 {name=Mrepp L=0.35 W=96 nf=1 mult=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 nrd=0.00302083 nrs=0.00302083 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 3090 0 1 {name=l235 lab=stack_p}
+C {lab_pin.sym} 280 3120 0 0 {name=l236 lab=gate_p}
+C {lab_pin.sym} 320 3150 0 1 {name=l237 lab=gate_p}
+C {lab_pin.sym} 320 3120 0 1 {name=l238 lab=vdd}
+T {replica of Mp, 24 times as wide, n-well at vdd; with the well at its source Iq rose 4.4-fold from ss_cold to ff_hot, with vdd 3-fold} 340 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 3120 0 0 {name=Mstacksrc L=20 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3090 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 580 3120 0 0 {name=l240 lab=vbp}
+C {lab_pin.sym} 620 3150 0 1 {name=l241 lab=gate_n}
+C {lab_pin.sym} 620 3120 0 1 {name=l242 lab=vdd}
+T {long source from vbp, 18 nA into the stack at tt, so Iq follows ibias} 640 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3120 0 0 {name=Mstacksink L=20 W=0.5 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3090 0 1 {name=l243 lab=gate_p}
+C {lab_pin.sym} 880 3120 0 0 {name=l244 lab=vbn}
+C {lab_pin.sym} 920 3150 0 1 {name=l245 lab=vss}
+C {lab_pin.sym} 920 3120 0 1 {name=l246 lab=vss}
+T {long sink from vbn against Mstacksrc; the OTA takes up their difference} 940 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 3120 0 0 {name=Mcouple L=3 W=4 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 3090 0 1 {name=l247 lab=gate_p}
+C {lab_pin.sym} 1180 3120 0 0 {name=l248 lab=gate_n}
+C {lab_pin.sym} 1220 3150 0 1 {name=l249 lab=gate_p}
+C {lab_pin.sym} 1220 3120 0 1 {name=l250 lab=vss}
+T {gate coupling, 12 um2 of LVT gate, so gate_n follows gate_p above the stack pole} 1240 3160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3380 0 0 {name=Mgateoff L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 3350 0 1 {name=l251 lab=gate_n}
+C {lab_pin.sym} -20 3380 0 0 {name=l252 lab=disabled}
+C {lab_pin.sym} 20 3410 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 20 3380 0 1 {name=l254 lab=vss}
+T {power-down clamp, gate_n to vss while the OTA holds gate_p at vdd, so Mn and Mp leak nothing from sense} 40 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 3380 0 0 {name=Mdisp L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 3350 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 280 3380 0 0 {name=l256 lab=bias_en}
+C {lab_pin.sym} 320 3410 0 1 {name=l257 lab=disabled}
+C {lab_pin.sym} 320 3380 0 1 {name=l258 lab=vdd}
+T {enable inverter, L=0.5 for leakage} 340 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 3380 0 0 {name=Mdisn L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 3350 0 1 {name=l259 lab=disabled}
+C {lab_pin.sym} 580 3380 0 0 {name=l260 lab=bias_en}
+C {lab_pin.sym} 620 3410 0 1 {name=l261 lab=vss}
+C {lab_pin.sym} 620 3380 0 1 {name=l262 lab=vss}
+T {enable inverter} 640 3420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 3380 0 0 {name=Mstackon L=1 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 3350 0 1 {name=l263 lab=stack_p}
+C {lab_pin.sym} 880 3380 0 0 {name=l264 lab=bias_en}
+C {lab_pin.sym} 920 3410 0 1 {name=l265 lab=stack}
+C {lab_pin.sym} 920 3380 0 1 {name=l266 lab=stack}
+T {opens the stack in power-down, where both wide LVT replicas leak microamps at zero gate drive; in Mrepn's p-well, so it conducts at ss_cold} 940 3420 0 0 0.2 0.2 {}

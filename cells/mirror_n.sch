@@ -177,7 +177,7 @@ C {lab_pin.sym} 620 1270 0 1 {name=l87 lab=vdd}
 C {lab_pin.sym} 580 1300 0 0 {name=l88 lab=floor}
 C {lab_pin.sym} 620 1330 0 1 {name=l89 lab=amp_tail}
 C {lab_pin.sym} 620 1300 0 1 {name=l90 lab=vdd}
-T {tail floor about 17 nA at every corner, keeps the idle loop tracking its input} 640 1340 0 0 0.2 0.2 {}
+T {tail floor 16 to 18 nA over the corners, keeps the idle loop tracking its input. The W 1 model bin is 2.7 times stronger per um than the W 4 of MFD, so MFT copies about 0.7 of the floor current} 640 1340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1300 0 0 {name=MPDIP L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 880 1300 0 0 {name=l92 lab=bias_en}

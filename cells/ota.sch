@@ -266,9 +266,9 @@ C {capa.sym} 900 2080 0 0 {name=Cw1 value=20f m=1}
 C {lab_pin.sym} 900 2050 0 1 {name=l164 lab=out}
 C {lab_pin.sym} 900 2110 0 1 {name=l165 lab=vss}
 T {wire estimate, output to follower gates} 940 2120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 2080 0 0 {name=Mpd L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 2050 0 1 {name=l166 lab=inp}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2080 0 0 {name=Mpd L=1 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 2050 0 1 {name=l166 lab=vdd}
 C {lab_pin.sym} 1180 2080 0 0 {name=l167 lab=bias_en}
 C {lab_pin.sym} 1220 2110 0 1 {name=l168 lab=out}
 C {lab_pin.sym} 1220 2080 0 1 {name=l169 lab=vdd}
-T {power-down clamp: out to vref turns both followers off; LVT conducts at 0.81 V} 1240 2120 0 0 0.2 0.2 {}
+T {power-down clamp: out, the follower's gate_p, to vdd turns Mp off, while the follower pulls gate_n to vss} 1240 2120 0 0 0.2 0.2 {}

@@ -12,14 +12,19 @@ matching.
 Design
 ------
 
-A folded-cascode OTA compares ``vref`` with the follower node ``sense`` and drives the gates of
-an NMOS and a PMOS source follower (class B). Their sources form ``sense``, which reaches
-``we`` through a 5 kOhm isolation resistor and the switch S_WE. Current that the IP sources
-into the cell flows from ``vdd`` through the PMOS mirror's input and the NMOS follower, and
-current that it sinks flows through the PMOS follower into the NMOS mirror's input. Both
-mirrors are regulated cascodes of unity ratio, and their outputs meet at ``out``. A standing
-current of a few nA runs from the PMOS mirror's input to the NMOS mirror's input, so that the
-idle mirror never turns off, and cancels at the output.
+A folded-cascode OTA compares ``vref`` with the follower node ``sense`` and drives an NMOS and
+a PMOS source follower. Their sources form ``sense``, which reaches ``we`` through a 5.5 kOhm
+isolation resistor and the switch S_WE. Current that the IP sources into the cell flows from
+``vdd`` through the PMOS mirror's input and the NMOS follower, and current that it sinks flows
+through the PMOS follower into the NMOS mirror's input. Both mirrors are regulated cascodes of
+unity ratio, and their outputs meet at ``out``.
+
+The followers work in class AB. A replica stack between their gates holds a quiescent current
+of 2 to 6 nA through both (2.8 nA at tt), so the loop keeps its gain where the cell current
+changes sign. A standing current of a few nA also runs from the PMOS mirror's input to the
+NMOS mirror's input, so that the idle mirror never turns off at large currents, where the
+idle follower carries almost nothing. Both currents flow through both mirrors and cancel at
+the output.
 
 The critical pair of each mirror is swapped by a crossbar in the pair's drains at the level
 of the gated swap clock, so the pair's mismatch cancels to first order over whole clock
@@ -314,10 +319,12 @@ Integration
 electrode is connected, S_HOLD ties ``we`` to ``vref``, so the reference sinks or sources the
 whole cell current (up to 350 nA) and keeps the electrode polarized. While the IP is awake,
 ``vref`` also carries the standing source's two replica currents of about 20 nA, one into the
-pin and one out of it, so the reference must hold its level with either sign of load.
+pin and one out of it, so the reference must hold its level with either sign of load. In
+power-down the IP draws nothing from ``vref`` beyond the cell current (0.0 nA at ff_hot, R30).
 
-``ibias`` takes 100 nA into the pin from a PMOS current source on ``vdd`` (the benches use a
-pfet_01v8 of W = 2, L = 4 mirrored from a diode). In power-down the bias cell opens the pin's
+``ibias`` takes 100 nA +-20 % into the pin from a PMOS current source on ``vdd`` (the benches
+use a pfet_01v8 of W = 2, L = 4 mirrored from a diode). The gain and wake-up rows hold at
+80 nA at ss_cold and at the fourth corner and at 120 nA at ff_hot. In power-down the bias cell opens the pin's
 path, so the pin rises to ``vdd`` and the source stops. The reference current counts in the
 power figures above.
 
@@ -325,16 +332,21 @@ power figures above.
 the clock's level, so one swap period is one clock period, and the averaged gain holds over
 whole periods. The benches drive it with 2 ns edges through 500 Ohm.
 
-``out`` must be held between 0.5 and 1.1 V, for example by the ADC's input. Each swap edge
-moves a short charge spike on ``out``, so an ADC should integrate over whole clock periods, or
-blank 2 us after each edge as the wake-up figure does.
+``out`` must be held between 0.5 and 1.1 V, for example by the ADC's input. The ADC must
+integrate over whole clock periods. On a real part the critical pairs' mismatch makes the raw
+output step every half period by several percent of the input (see the mismatched part's
+figures in the results), which blanking after each edge does not remove. The wake-up row's 2 us
+blanking after each edge holds for nominal devices only.
 
 Power-up and power-down
 ^^^^^^^^^^^^^^^^^^^^^^^
 
 Release ``pd`` with ``swap_clk`` running. The bias and the OTA start at once. The sequencer
-connects the electrode at the second clock edge after ``pd`` falls (50 to 100 us later), and
-starts the swap at the falling edge that follows. The output settles to 1 % within the
+connects the electrode at the second clock edge after ``pd`` falls (50 to 100 us later).
+``swap_en`` arms at the first falling edge after ``connect`` rises, and the first swap edge is
+the rising edge after that. When ``connect`` rises on a rising edge, the swap starts 100 us
+after the connection. When it rises on a falling edge, ``swap_en`` misses that edge, and the
+swap starts 150 us after the connection. The output settles to 1 % within the
 wake-up figure of the results table from the release.
 
 Raise ``pd`` at any time, with or without the clock. ``connect`` and the swap stop at once,

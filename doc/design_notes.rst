@@ -276,3 +276,68 @@ instead of 1e-3 (R21), so the fault was in the simulation and not in the cell. E
 transient of the conveyor's configuration now runs with reltol 1e-4. One gain run at ff_hot
 then takes about 24 s of CPU, against the 40 s allowed, and 22 mismatch runs at tt and
 ss_cold all started the swap at 200 us (R21).
+
+Power-down current drawn from vref
+----------------------------------
+
+The power-down bench first counted only what ``vdd`` supplies. At ff_hot the IP also drew
+26.1 nA from ``vref`` (R30): S_PRE holds ``sense`` at ``vref`` in power-down, the OTA held the
+shared follower gate at ``vref`` too, and Mp, an LVT device at zero gate drive, leaked from
+``sense`` into mirror_n's input, which its power-down switch holds at ``vss``. With a single
+gate no level turns both followers off while ``sense`` sits at ``vref``. The followers now have
+a gate each, the OTA's power-down switch holds ``gate_p`` at ``vdd`` and the follower clamps
+``gate_n`` to ``vss``, so the bench reads 2.80 nA in all at ff_hot, none of it from ``vref``
+(R30). The bench now adds what the IP draws from ``vref`` and from ``out`` to the ``vdd``
+share.
+
+Class-AB bias between the follower gates
+----------------------------------------
+
+The class-AB bias is a replica stack of an nfet_01v8_lvt and a pfet_01v8_lvt diode between
+``gate_n`` and ``gate_p``, fed by a long source from vbp and drained by a long sink from vbn,
+with a MOS capacitor between the gates. Three drafts failed before the kept one (R30, the
+follower alone and the whole conveyor at ff_hot).
+
+Replicas 16 times as wide as the followers, with their bodies at their sources, drew 13.8 uA
+in power-down, because the replica wells were forward-biased once the gates were clamped to
+the rails. Moving Mp's replica well to ``vdd`` cured that, but the wide LVT replicas still
+leaked 4.4 uA at zero gate drive. A switch in the stack, opened by ``bias_en``, now breaks the
+path, and the power-down current is 2.6 to 2.8 nA.
+
+With the replicas at Mn's and Mp's length of 0.5 um, the quiescent current rose 4.4-fold from
+ss_cold to ff_hot. At L = 0.35 um it is 2.0 nA at ss_cold, 2.8 nA at tt and 6.0 nA at ff_hot
+with 100 nA at ``ibias``, and it follows ``ibias`` (2.4 to 3.2 nA at tt from 80 to 120 nA).
+At ff_hot it is above the 5 nA that the plan allows.
+
+The class-AB followers first replaced the standing source. The wake-up at ff_hot_high_rc
+then read 206.3 us at -100 nA and 215.8 us with 80 nA at ``ibias`` (R30). In weak inversion
+the stack holds In Ip = Iq², so at -100 nA the idle Mn carries Iq²/100 nA, under 0.4 nA, and
+the idle PMOS mirror returns as slowly from the connection as in the first release's
+wake-up case. The standing source is kept beside the class-AB bias, and the same case reads
+146.4 us (R30). The crossing error at tt fell from 1.90 to 0.37 nA and the stall from 180.5
+to 58.4 us, against 60 us for an ideal conveyor, so the class-B gap is closed. The idle
+current through both mirrors is now the standing current plus Iq, above the plan's 5 nA.
+
+Offset at zero cell current
+---------------------------
+
+The offset target is +-10 pA at every corner. The class-AB followers brought it from +30.0
+to +19.2 pA at tt, and left it at +71.1 pA at ff_hot (R30). Holding each mirror's phases
+still in the extracted netlist at ff_hot showed that about +56 pA comes from mirror_p's swap
+edges (1.3 to 1.7 fC at the rising edge of the swap phase and 3.1 to 3.4 fC at its falling
+edge, the latter with a tail of tens of us) and about -6 pA from mirror_n's, and that the
+output between edges sits at 26 to 30 pA without any swap. Three further attempts were made
+at ff_hot (R30):
+
+- The four phase lines through identical final inverters, each loading only its own line,
+  moved the offset from +70.3 to +71.8 pA. The change was not kept.
+- Full-size dummy switches (the crossbar switches are already at the minimum width, so no
+  half-size dummy exists), shorted, on mirror_p's ``drain_in`` and ``drain_out`` and driven by
+  the opposite phase, gave +50.8 pA in the extracted netlist, and +56.0 pA with dummies in
+  mirror_n as well. They need both phases of the other polarity as new mirror pins and were
+  not drawn.
+- A shorter make-before-break overlap of about 7 ns gave +73.5 pA. About 1 ns gave +46.8 pA
+  but leaves no margin against both switches opening together.
+
+The remaining quiet offset at ff_hot is the next cause to find, before the regulation
+amplifiers' offsets, which the plan puts at about 21 pA.

@@ -224,3 +224,109 @@ Cases from a reading of the first release
        the fourth corner.
      - Run once outside CI, every transistor bench and each block's shortest bench.
      - R14 and R13 (the fourth corner). Every binding row met at every crossing, nominal devices, drawn cells extracted: worst wake-up 159.2 us, worst loop margin 60.5 degrees (ff, 1.62 V, 0 C).
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - BR1
+     - serious
+     - A chopped OTA at the swap clock makes ``sense`` follow the chopped offset, so each
+       chopper edge moves 2 pC per mV through the followers in step with one gain state of
+       each mirror, 1 to 2 % per mV at 100 nA, and leaves the OTA's white noise.
+     - The OTA stays unchopped. The noise is attacked in the OTA's devices where the noise
+       bench's per-device summary points.
+     - input_noise_stretch and the noise bench's summary. Not built in this step: the OTA is
+       unchanged, and the stretch row stays open at 10.9 pA (R25).
+   * - BR2
+     - serious
+     - In power-down at ff_hot the IP draws 26.1 nA from ``vref`` besides 3.5 nA from
+       ``vdd``, 29.7 nA in all against 20 nA (R30).
+     - The followers have a gate each. In power-down the OTA holds ``gate_p`` at ``vdd``
+       and the follower clamps ``gate_n`` to ``vss``, so Mn and Mp are off with ``sense`` at
+       ``vref``. The pdcurrent bench counts what ``vdd`` supplies and what the IP draws from
+       ``vref`` and ``out``.
+     - pd_current at ff_hot. Met in R30: 2.80 nA, of which 0 from ``vref``.
+   * - BR3
+     - serious
+     - On a mismatched part the raw output alternates every half period, so the wake-up
+       judged on the one-period average comes near 233 us, and the locked row has no
+       samples.
+     - The locked row stays. The half-period step and the averaged wake-up are figures of
+       the project's own on 10 samples at tt and ss_cold, from a short deck, and the
+       datasheet's advice is to integrate whole swap periods.
+     - mismatch_step, mismatch_averaged_settle (stretch, no limit). R31.
+   * - BR4
+     - serious
+     - Every new extracted leaf and new row adds CPU time against 14,400 CPU-seconds for 30
+       minutes on 8 cores.
+     - One gain run is timed before landing and the whole run's CPU is stated in the README.
+     - The clean-clone ``.ci/run`` time, R31.
+   * - BR5
+     - serious
+     - A macro that labels a fixed list of pins drops any pin that a new mode adds.
+     - The macro labels every pin of the top cell at its edge, in the GDS and the LEF.
+     - Not built in this step (the macro comes after every analog leaf is drawn).
+
+Cases from a reading of the third release
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, status
+   * - RC5
+     - serious
+     - The IP draws 26 nA from ``vref`` in power-down at ff_hot, which the power-down row
+       did not count.
+     - As BR2.
+     - pd_current. Met in R30: 2.80 nA.
+   * - RC6
+     - serious
+     - A mismatched part's output steps by up to 10 % of the input every half period, and
+       its raw wake-up never settles within 1 % in 12 of 20 runs at tt.
+     - As BR3. The datasheet no longer advises blanking 2 us after each edge, which holds
+       for nominal devices only.
+     - mismatch_step, mismatch_averaged_settle. R31.
+   * - RC7
+     - serious
+     - With 80 nA at ``ibias`` the wake-up at ss_cold reads 206 us, and one record is
+       outside 1 % 5.6 us after a swap edge (R30 on the third release's circuit).
+     - The reference current is 80 to 120 nA in the operating conditions, with rows of the
+       project's own at both ends. On the class-AB followers with the standing current the
+       same case reads 149.6 us.
+     - gain_reference_low, gain_reference_high, wakeup_reference_low,
+       wakeup_reference_high. R31.
+   * - RC8
+     - moderate
+     - ``make gain`` stops on a fresh clone, because it builds the netlists alone.
+     - The target builds the netlists, layouts and the sequencer flow that it simulates.
+     - ``make gain`` on a fresh clone, R31.
+   * - RC9
+     - moderate
+     - The wake-up and excursion benches release ``pd`` only in a high clock phase, so
+       ``connect`` always rises on a rising edge.
+     - Both benches also release ``pd`` just after and just before a falling edge, where
+       ``connect`` rises on a falling edge and the swap starts 150 us after the connection.
+     - wakeup_time, we_excursion. R31.
+   * - RC10
+     - minor
+     - Comments that the sources contradict: mirror_n's tail floor, R_iso at tt, and the
+       enable delay bench's hand-run lines.
+     - mirror_n's floor was measured at 16 to 18 nA (the W = 1 model bin of pfet_01v8 is
+       stronger per um than W = 4, so MFT copies about 0.7 of the floor), R_iso reads
+       5.5 kOhm, and the enable delay bench lost its own library and supply lines.
+     - Read in the sources.

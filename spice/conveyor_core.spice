@@ -16,7 +16,7 @@
 + ota_out fol_gate regp cascp regn cascn ota_ref
 xbias vdd vss ibias bias_en vbn vbp vbnc bias
 xota vdd vss ota_ref sense ota_out vbp vbnc bias_en ota
-xfollower vdd vss vref fol_gate sense we dp dn connect follower
+xfollower vdd vss vref fol_gate sense we dp dn connect vbn vbp bias_en follower
 xstanding vdd vss vref dp dn vbn vbp bias_en standing_source
 xmirror_p vdd vss dp out vbn vbp pa pb regp cascp bias_en mirror_p
 xmirror_n vdd vss dn out vbn vbp na nb regn cascn bias_en mirror_n

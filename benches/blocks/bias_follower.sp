@@ -48,26 +48,27 @@ Vdpsrc dpsrc 0 {vdd/2+0.15}
 Vmn dpsrc sweepdp 0
 Vdnsrc dnsrc 0 {vdd/2-0.15}
 Vmp sweepdn dnsrc 0
-Xsweep vdd 0 mid sweepgate sweepsense mid sweepdp sweepdn 0 follower
+Xsweep vdd 0 mid sweepgate sweepsense mid sweepdp sweepdn 0 vbn vbp bias_en follower
 
 * S_WE and R_iso, connect high, 10 mV across
 Vonsense onsense 0 {vdd/2}
 Vonwe onwesrc 0 {vdd/2+10m}
 Vonweamp onwesrc onwe 0
-Xon vdd 0 mid onsense onsense onwe onsense onsense vdd follower
+Xon vdd 0 mid onsense onsense onwe onsense onsense vdd vbn vbp bias_en follower
 
 * S_HOLD and S_PRE, connect low, 10 mV across each
 Voffsrc offsrc 0 {vdd/2+10m}
 Voffwe offsrc offwe 0
 Voffsense offsrc offsense 0
-Xoff vdd 0 mid offsrc offsense offwe offsrc offsrc 0 follower
+Xoff vdd 0 mid offsrc offsense offwe offsrc offsrc 0 vbn vbp bias_en follower
 
 * switch edges, electrode as Rs and Cdl
+* The class-AB stack stays off here, so vddfol carries the switch logic alone.
 Vconnect connect_src 0 PWL(0 0 100n 0 102n {vdd} 300n {vdd} 302n 0 5u 0 5.002u {vdd})
 Rconnect connect_src connect 500
 Rs edgewe edgecell 1k
 Cdl edgecell mid 1n
-Xedge vddfol 0 mid mid mid edgewe mid mid connect follower
+Xedge vddfol 0 mid mid mid edgewe mid mid connect 0 vddfol 0 follower
 
 .control
 set num_threads=1
@@ -187,6 +188,9 @@ let tau_us = riso_kohm + ron_we_kohm + 1
 print riso_kohm ron_we_kohm tau_us ron_hold_kohm rpre_kohm
 
 * follower gate voltages, crossover current and gate capacitance
+* Enable the bias for the sweep, because the class-AB stack sets gate_n from it.
+let supply = v(vdd)
+alter Venable dc = $&supply
 dc Vsweepgate -1 1 0.5m
 let half = v(vdd)[0]/2
 let vgsx = v(sweepgate) - v(sweepsense)

@@ -1,11 +1,10 @@
 Enable delay block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../build/netlist/enable_delay.spice
-.param vdd=1.8 cload=150f
+.param cload=150f
 
 * Supply and power-down request
 * The request rises at 1 us and falls at 2 us through 500 Ohm with 2 ns edges. cload stands
-* for the enable gates of the bias, OTA, standing source and mirrors and the wire to them.
+* for the enable gates of the bias, OTA, followers and mirrors and the wire to them.
 vsupply vdd 0 {vdd}
 vpd pd_source 0 PWL(0 0 1u 0 1.002u {vdd} 2u {vdd} 2.002u 0)
 rpd pd_source pd 500
@@ -14,7 +13,6 @@ cload bias_en 0 {cload}
 xdut vdd 0 pd bias_en enable_delay
 
 .control
-set num_threads=1
 save v(vdd) v(pd) v(bias_en)
 tran 0.1n 3u
 

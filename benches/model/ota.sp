@@ -10,7 +10,7 @@ xota vdd 0 vref inn gate vbp vbnc bias_en ota
 cw_gate gate 0 10f
 vsense sense 0 {vdd/2}
 cw_sense sense 0 15f
-xfollower vdd 0 vref gate sense we dp dn vdd follower
+xfollower vdd 0 vref gate sense we dp dn vdd vbn vbp bias_en follower
 rfeedback gate filtered 1G
 cfeedback filtered 0 1
 einn servoed 0 vol='servo*(v(filtered) - vo) + vdd/2'
