@@ -5,11 +5,13 @@ holds the working electrode (`we`) at half supply (`vref`) and copies the sensor
 current, sourced or sunk, to a high-impedance output (`out`) for an on-chip ADC, with no
 DC offset current added. A folded-cascode OTA drives an NMOS and a PMOS source follower in
 its feedback loop, and two regulated-cascode mirrors copy the follower currents to the
-output. A standing current of a few nA leaves the PMOS mirror's input and enters the NMOS
-mirror's input through one floating stack, so the idle mirror never turns off. Both mirrors
-copy it, so it cancels at the output. The critical pair of each mirror is swapped by a
-10 kHz clock (dynamic element matching), so the pair's mismatch cancels over whole swap
-periods.
+output. The followers work in class AB: a replica stack between their gates holds 2 to 6 nA
+through both, so the loop keeps its gain where the cell current changes sign. A standing
+current of a few nA also leaves the PMOS mirror's input and enters the NMOS mirror's input
+through one floating stack, so the idle mirror never turns off at large currents. Both
+mirrors copy both currents, so they cancel at the output. The critical pair of each mirror
+is swapped by a 10 kHz clock (dynamic element matching), so the pair's mismatch cancels over
+whole swap periods.
 
 The top cell `conveyor` adds a power-down pin `pd` and the clock pin `swap_clk`. A
 three-flop sequencer, synthesized and routed with the kit's stock OpenROAD flow and simulated
