@@ -4,7 +4,7 @@ Bidirectional current conveyor for SKY130
 The conveyor is an amperometric front end for a three-electrode sensor. It holds the working
 electrode (``we``) at half supply (``vref``) and copies the sensor's redox current, sourced or
 sunk, to a high-impedance output (``out``) for an on-chip ADC, with no offset current added and
-no trim. It runs from the microcontroller's 1.8 V core supply and draws 5.06 uW at tt (R25). A
+no trim. It runs from the microcontroller's 1.8 V core supply and draws 5.10 uW at tt (R31). A
 power-down pin turns it off with the electrode still held at ``vref``, and a three-flop
 sequencer wakes it in a fixed order from the 10 kHz clock that also drives its dynamic element
 matching.
@@ -77,9 +77,8 @@ Electrode                                see Electrode range
 Results
 -------
 
-Every figure below comes from run R25 (``.ci/run`` in a fresh clone, the project's sign-off
-on every row) unless the table names another run. The closing run R28 on commit b964a88, after which only documents changed, gave
-the same figures. The corners are tt (1.8 V, 27 C), ss_cold
+Every figure below comes from run R31 (``.ci/run`` in a fresh clone, the project's sign-off
+on every row) unless the table names another run. The corners are tt (1.8 V, 27 C), ss_cold
 (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and ff_hot_high_rc (ff,
 1.62 V, 70 C, high R and C). "Extracted" means that the top cell, with the routed sequencer as
 the kit's cells, was simulated with both mirrors and the swap driver from their extracted
@@ -99,10 +98,10 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - Source
    * - Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V
      - +-1.5 %
-     - -0.12 to +0.17 %
-     - -0.13 to +0.21 %
-     - -0.22 to +0.13 %
-     -
+     - -0.17 to +0.24 %
+     - -0.17 to +0.29 %
+     - -0.21 to +0.20 %
+     - 
      - extracted
    * - Gain error at +-100 nA, nominal devices
      - +-1.5 %
@@ -111,60 +110,74 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - -0.11 to +0.02 %
      - -0.08 to +0.01 %
      - extracted
+   * - Gain error at +-100 nA with 80 nA (ss_cold, ff_hot_high_rc) or 120 nA (ff_hot) at ``ibias``, nominal devices
+     - +-1.5 %
+     - 
+     - -0.02 to -0.00 %
+     - -0.10 to +0.03 %
+     - -0.09 to +0.01 %
+     - extracted
    * - Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA
      - at least 46 dB
-     - 57.5 dB
-     - 51.3 dB
-     - 59.2 dB
-     - 57.3 dB
+     - 53.4 dB
+     - 52.4 dB
+     - 54.0 dB
+     - 55.6 dB
      - extracted
    * - Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states
      - at most 20 pA
-     - 10.0 pA
-     - 9.6 pA
+     - 10.2 pA
+     - 9.8 pA
+     - 11.3 pA
      - 10.9 pA
-     - 10.6 pA
      - extracted
-   * - Wake-up to 1 % of the final output at +-100 nA from ``pd`` falling, both clock phases, OTA offset 0 and +-3 mV
+   * - Wake-up to 1 % of the final output at +-100 nA from ``pd`` falling, released just after and just before each clock edge, OTA offset 0 and +-3 mV, nominal devices
      - at most 200 us
-     - 150.1 us
-     - 160.0 us
-     - 138.5 us
-     - 146.3 us (145.6 us at 1.98 V)
+     - 146.9 us
+     - 148.5 us
+     - 141.5 us
+     - 146.4 us (144.4 us at 1.98 V)
+     - extracted
+   * - The same wake-up with 80 nA (ss_cold, ff_hot_high_rc) or 120 nA (ff_hot) at ``ibias``
+     - at most 200 us
+     - 
+     - 159.3 us
+     - 139.5 us
+     - 150.5 us
      - extracted
    * - Working-electrode excursion at the wake-up and power-down edges, cell at rest
      - +-20 mV
-     - -0.25 to +0.90 mV
-     - -0.34 to +0.77 mV
-     - -0.25 to +0.98 mV
-     - -0.23 to +0.85 mV
+     - -0.24 to +1.21 mV
+     - -0.19 to +1.31 mV
+     - -0.26 to +1.19 mV
+     - -0.23 to +1.05 mV
      - extracted
-   * - Power-down supply current, reference source and routed sequencer included
+   * - Power-down current: what ``vdd`` supplies and what the IP draws from ``vref`` and ``out``, reference source and routed sequencer included
      - at most 20 nA
-     -
-     -
-     - 3.52 nA (analog 1.83, logic 1.70)
-     -
+     - 
+     - 
+     - 2.80 nA (analog 1.11, logic 1.70, from ``vref`` 0)
+     - 
      - extracted
    * - Quiescent power, swap running, reference source included
      - at most 12 uW
-     - 5.06 uW
-     -
-     -
-     -
+     - 5.10 uW
+     - 
+     - 
+     - 
      - extracted
    * - Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection
      - at least 45 deg
-     - 63.8 deg
-     - 65.8 deg
-     - 64.5 deg
-     - 65.0 deg
+     - 54.9 deg
+     - 59.8 deg
+     - 52.9 deg
+     - 56.7 deg
      - extracted
    * - Mirrors' regulation-loop phase margin, +-10 pA to +-350 nA
      - at least 45 deg
-     - 65.0 deg
-     - 67.0 deg
-     - 60.5 deg
+     - 65.1 deg
+     - 67.1 deg
+     - 60.6 deg
      - 65.8 deg
      - extracted
    * - ``bias_en`` delay after ``pd`` rises, at 1.62 and 1.98 V
@@ -176,10 +189,10 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - schematic
    * - Model's averaged gain at +-100 nA against the transistors'
      - +-0.5 %
-     - +0.018 %
+     - +0.018 % (3 mismatch samples: -0.38 to +0.22 %)
      - +0.003 %
-     - +0.034 %
-     - +0.026 %
+     - +0.032 %
+     - +0.025 %
      - model and extracted
    * - Model's own gain error at +-100 nA
      - +-1.5 %
@@ -190,38 +203,52 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - model
    * - Gain error at +-1 nA, nominal devices (stretch)
      - +-5 %
-     - -2.35 to +2.07 %
+     - -2.00 to +1.82 %
      - -0.58 to +0.55 %
-     - -7.42 to +6.64 %
-     - -5.17 to +4.57 %
+     - -7.29 to +6.93 %
+     - -5.13 to +4.84 %
      - extracted
    * - Input-referred noise (stretch)
      - at most 8 pA
-     - 10.0 pA
-     - 9.6 pA
+     - 10.2 pA
+     - 9.8 pA
+     - 11.3 pA
      - 10.9 pA
-     - 10.6 pA
      - extracted
    * - Output current at zero cell current, 2 ms after connection
-     - +-50 pA (stretch)
-     - +30.0 pA
-     - +17.8 pA
-     - +70.3 pA
-     - +48.6 pA
+     - +-10 pA (stretch)
+     - +19.2 pA
+     - +5.7 pA
+     - +71.1 pA
+     - +49.9 pA
      - extracted
    * - Worst error over one swap period on a +20 to -20 nA ramp at 1 nA per period
-     - none
-     - 1.90 nA
-     - 2.93 nA
-     - 0.55 nA
-     - 0.56 nA
+     - at most 0.5 nA (stretch)
+     - 0.37 nA
+     - 0.35 nA
+     - 0.43 nA
+     - 0.41 nA
      - extracted
    * - Time within 0.3 nA of zero on that ramp (60 us for an ideal conveyor)
+     - at most 100 us (stretch)
+     - 58.4 us
+     - 59.9 us
+     - 60.3 us
+     - 60.3 us
+     - extracted
+   * - Mismatched part, 10 samples: half-period step of the raw output, in percent of +100 nA
      - none
-     - 180.5 us
-     - 295.5 us
-     - 61.0 us
-     - 61.4 us
+     - -5.88 to +4.50 %
+     - -6.68 to +4.92 %
+     - 
+     - 
+     - extracted
+   * - Mismatched part, 10 samples: wake-up of the output averaged over one swap period, to 1 %
+     - none
+     - 211.0 to 234.1 us
+     - 212.6 to 236.4 us
+     - 
+     - 
      - extracted
 
 The sequencer's figures do not depend on the analog corner. Its self-checking bench around
@@ -234,7 +261,7 @@ fast corner (ff, -40 C, 1.95 V), both with 5 % derates. The routed block is 41 x
 three flops, two AND gates, an inverter and a tie cell, with 13 tap and 101 fill cells.
 
 The drawn cells are clean in DRC (the kit's KLayout deck and Magic) and match their
-schematics in LVS (R25).
+schematics in LVS (R31).
 
 =========== ================== ========= ================================================
 Cell        Size               Area      Copy error at 100 nA, 10 samples, three corners
@@ -254,10 +281,13 @@ Gain error against current
 
 The model's gain error from 10 pA to 350 nA at tt, a point per third of a decade at both
 signs, with the transistors' figures at 1, 10, 100 and 350 nA (nominal devices, mirrors
-extracted, out at 0.8 V), from ``make sweep`` (R23). The model reads +2.27 and -2.29 % at +-1 nA where the
-transistors read +2.07 and -2.35 %, and +0.023 and -0.032 % at +-100 nA where they read +0.005
-and -0.036 %. Below about 1 nA the error is set by the output offset, which is mostly the
-charge of the swap edges, so it falls as 1/I. The model passes 5 % at +453 and -457 pA.
+extracted, out at 0.8 V), from ``make sweep`` (R32). The model reads +2.27 and -2.32 % at +-1 nA where the
+transistors read +1.81 and -2.00 %, and +0.023 and -0.032 % at +-100 nA where they read +0.005
+and -0.036 %. Below about 1 nA the error is set by the output offset, so it falls as 1/I. The
+model passes 5 % at +455 and -463 pA. It takes its output offset from the mirrors' block
+simulation with the swap running (22.7 pA at tt), which leaves out what the followers' quiescent
+current changes at the output, so it reads a little more error at 1 nA than the transistors,
+whose offset is 19.2 pA at tt (R31).
 
 Cyclic voltammetry
 ^^^^^^^^^^^^^^^^^^
@@ -265,13 +295,14 @@ Cyclic voltammetry
 .. image:: cv.png
 
 A 0.7 V peak-to-peak triangle at 100 mV/s on the Randles cell's counter node (Rct 1 MOhm,
-Cdl 1 nF), one whole 14 s cycle from a vertex, in the model at tt, from ``make cv`` (R24). The
+Cdl 1 nF), one whole 14 s cycle from a vertex, in the model at tt, from ``make cv`` (R32). The
 cell current sweeps from -350 to +350 nA and changes sign on each sweep, and the capacitive
 current of 100 pA reverses at each vertex. Away from the crossing (at least 1 nA) the worst
-error over a swap period is -2.28 % at -1.0 nA, and near the crossing the output leads the
-cell current by the offset, +22.8 pA. On the second release's crossing ramp (+20 to -20 nA at
-1 nA per period), the model gives a worst period error of 1.91 nA and stays within 0.3 nA of
-zero for 185.4 us, where the transistors give 1.90 nA and 180.5 us.
+error over a swap period is -2.29 % at -1.0 nA, and near the crossing the output leads the
+cell current by the offset, +23.0 pA. On the crossing ramp (+20 to -20 nA at 1 nA per
+period), the model gives a worst period error of 0.35 nA and stays within 0.3 nA of zero for
+60.2 us, where the transistors give 0.37 nA and 58.4 us, and an ideal conveyor 60 us. On the
+third release's class-B followers the same ramp gave 1.90 nA and 180.5 us (R24).
 
 Wake-up
 ^^^^^^^
@@ -372,7 +403,9 @@ The wake-up and loop figures of the results table hold with the bench's Randles 
 Rct = 100 mV over the cell current) and the loop's Rs of 100 Ohm to 10 kOhm. Cdl sets both the
 loop's zero with R_iso and the time that the cell current takes to move from the hold path to
 the conveyor at connection, so the rows hold only over a band of Cdl. The band was measured by
-``make electrode-range`` (R26), which runs the wake-up bench at tt and ss_cold and the loop
+``make electrode-range`` (R26) on the third release's circuit, before the followers worked
+in class AB, and was not run again on this circuit, whose loop margin at 3 nA is about 10
+degrees lower (R31). It runs the wake-up bench at tt and ss_cold and the loop
 bench at tt, ss_cold and ff_hot over a grid of Cdl and Rs on transistors with nominal devices
 and the mirrors extracted, and writes
 ``doc/electrode_range.csv``.
@@ -400,27 +433,29 @@ conveyor at connection. The mirrors' loop margin (60.5 degrees) and the pre-conn
 Known limits
 ------------
 
-The conveyor's output carries a small positive offset at zero cell current, mostly charge
-that the crossbar's switches move into the PMOS mirror's input at each swap edge, and at ff,
-70 C the PMOS pair's low Vsg at a few nA, which turns the regulation amplifier's offset into
-a gain error. The offset sets the low-current end of the range.
+The conveyor's output carries a positive offset at zero cell current, which sets the
+low-current end of the range. At ff, 70 C most of it is charge that mirror_p's crossbar moves
+at each swap edge, and the rest a level of 26 to 30 pA between edges whose cause is not yet
+found (R30).
 
 =================================== ================ ===========================================
 Limit                               Figure           Cause and attempts
 =================================== ================ ===========================================
-Gain error at +-1 nA (stretch,      -7.4 to +6.6 %   the output offset below; met at tt
-+-5 %)                              at ff_hot        (+-2.4 %) and ss_cold (+-0.6 %)
-Output offset at zero cell current  +70.3 pA at      swap-edge charge into the PMOS mirror's
-(stretch, +-50 pA)                  ff_hot           input and the PMOS pair below saturation
-                                                     at ff, 70 C; two attempts with the standing
-                                                     current (+58 and +54 pA on the schematic)
-Noise (stretch, 8 pA)               10.9 pA at       the OTA's input pair, whose larger area
-                                    ff_hot           costs loop margin at 350 nA
-Low-current end                     5 % at about     the model's sweep at tt (R23); at ff_hot
-                                    +-0.45 nA        the offset is 2.3 times larger
+Gain error at +-1 nA (stretch,      -7.29 to +6.93 % the output offset below; met at tt
++-5 %)                              at ff_hot        (+-2.0 %) and ss_cold (+-0.6 %)
+Output offset at zero cell current  +71.1 pA at      swap-edge charge into mirror_p and a quiet
+(stretch, +-10 pA)                  ff_hot, +19.2    level at ff, 70 C; attempts: the standing
+                                    pA at tt         current, the class-AB followers, equal
+                                                     final stages in the swap driver (not kept),
+                                                     dummy switches (extracted netlist only),
+                                                     see the design notes (R30)
+Noise (stretch, 8 pA)               11.3 pA at       the OTA's devices, not yet attempted
+                                    ff_hot
+Low-current end                     5 % at +455 and  the model's sweep at tt (R32); at ff_hot
+                                    -463 pA          the offset is 3.7 times larger (R31)
 =================================== ================ ===========================================
 
-All figures in this table are from R25 unless it names another run.
+All figures in this table are from R31 unless it names another run.
 
 The noise figure is an estimate from .noise in both swap states, because ngspice has no
 periodic noise analysis. The OTA's input pair gives the largest share, and a larger pair

@@ -318,6 +318,11 @@ wake-up case. The standing source is kept beside the class-AB bias, and the same
 to 58.4 us, against 60 us for an ideal conveyor, so the class-B gap is closed. The idle
 current through both mirrors is now the standing current plus Iq, above the plan's 5 nA.
 
+The model needs no new equation for the class-AB bias. Its block simulation sweeps the OTA
+output against ``sense``, so the fixed bias between the gates moves Mn's fitted threshold from
+0.41 to 0.04 V at tt (R30), and the two follower laws, both always evaluated, cross at 2.7 nA,
+the quiescent current that the follower alone shows (2.8 nA).
+
 Offset at zero cell current
 ---------------------------
 

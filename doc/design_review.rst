@@ -245,7 +245,7 @@ Review of the plan beyond the specification
      - The OTA stays unchopped. The noise is attacked in the OTA's devices where the noise
        bench's per-device summary points.
      - input_noise_stretch and the noise bench's summary. Not built in this step: the OTA is
-       unchanged, and the stretch row stays open at 10.9 pA (R25).
+       unchanged, and the stretch row stays open at 11.3 pA (R31).
    * - BR2
      - serious
      - In power-down at ff_hot the IP draws 26.1 nA from ``vref`` besides 3.5 nA from
@@ -254,7 +254,7 @@ Review of the plan beyond the specification
        and the follower clamps ``gate_n`` to ``vss``, so Mn and Mp are off with ``sense`` at
        ``vref``. The pdcurrent bench counts what ``vdd`` supplies and what the IP draws from
        ``vref`` and ``out``.
-     - pd_current at ff_hot. Met in R30: 2.80 nA, of which 0 from ``vref``.
+     - pd_current at ff_hot. Met in R31: 2.80 nA, none of it from ``vref``.
    * - BR3
      - serious
      - On a mismatched part the raw output alternates every half period, so the wake-up
@@ -263,13 +263,16 @@ Review of the plan beyond the specification
      - The locked row stays. The half-period step and the averaged wake-up are figures of
        the project's own on 10 samples at tt and ss_cold, from a short deck, and the
        datasheet's advice is to integrate whole swap periods.
-     - mismatch_step, mismatch_averaged_settle (stretch, no limit). R31.
+     - mismatch_step, mismatch_averaged_settle (stretch, no limit). In R31 the step is -6.68
+       to +4.92 % and the averaged wake-up 211.0 to 236.4 us over 10 samples at tt and
+       ss_cold.
    * - BR4
      - serious
      - Every new extracted leaf and new row adds CPU time against 14,400 CPU-seconds for 30
        minutes on 8 cores.
      - One gain run is timed before landing and the whole run's CPU is stated in the README.
-     - The clean-clone ``.ci/run`` time, R31.
+     - The clean-clone ``.ci/run`` time. R31 took 18 min 49 s and 123 min of CPU on 8 cores;
+       one gain run at ff_hot takes about 20 s of CPU (R30).
    * - BR5
      - serious
      - A macro that labels a fixed list of pins drops any pin that a new mode adds.
@@ -293,14 +296,14 @@ Cases from a reading of the third release
      - The IP draws 26 nA from ``vref`` in power-down at ff_hot, which the power-down row
        did not count.
      - As BR2.
-     - pd_current. Met in R30: 2.80 nA.
+     - pd_current. Met in R31: 2.80 nA.
    * - RC6
      - serious
      - A mismatched part's output steps by up to 10 % of the input every half period, and
        its raw wake-up never settles within 1 % in 12 of 20 runs at tt.
      - As BR3. The datasheet no longer advises blanking 2 us after each edge, which holds
        for nominal devices only.
-     - mismatch_step, mismatch_averaged_settle. R31.
+     - mismatch_step, mismatch_averaged_settle. Printed in R31, as BR3.
    * - RC7
      - serious
      - With 80 nA at ``ibias`` the wake-up at ss_cold reads 206 us, and one record is
@@ -309,19 +312,21 @@ Cases from a reading of the third release
        project's own at both ends. On the class-AB followers with the standing current the
        same case reads 149.6 us.
      - gain_reference_low, gain_reference_high, wakeup_reference_low,
-       wakeup_reference_high. R31.
+       wakeup_reference_high. Met in R31: gain -0.10 to +0.03 %, wake-up 159.3 us worst
+       (ss_cold, 80 nA).
    * - RC8
      - moderate
      - ``make gain`` stops on a fresh clone, because it builds the netlists alone.
      - The target builds the netlists, layouts and the sequencer flow that it simulates.
-     - ``make gain`` on a fresh clone, R31.
+     - ``make gain`` on a fresh clone (R33).
    * - RC9
      - moderate
      - The wake-up and excursion benches release ``pd`` only in a high clock phase, so
        ``connect`` always rises on a rising edge.
      - Both benches also release ``pd`` just after and just before a falling edge, where
        ``connect`` rises on a falling edge and the swap starts 150 us after the connection.
-     - wakeup_time, we_excursion. R31.
+     - wakeup_time, we_excursion. Met in R31: wake-up 148.5 us worst, excursion -0.26 to
+       +1.31 mV.
    * - RC10
      - minor
      - Comments that the sources contradict: mirror_n's tail floor, R_iso at tt, and the

@@ -17,7 +17,7 @@ The top cell `conveyor` adds a power-down pin `pd` and the clock pin `swap_clk`.
 three-flop sequencer, synthesized and routed with the kit's stock OpenROAD flow and simulated
 as the kit's cells, connects the electrode at the second clock edge after `pd` falls and then
 starts the swap. An analog enable delay drops the bias 94.7 to 145.9 ns after `pd` rises
-(R25). A real-number SystemVerilog model, whose parameters come from block simulations at
+(R31). A real-number SystemVerilog model, whose parameters come from block simulations at
 each corner, runs the long records.
 
 ```
@@ -43,44 +43,57 @@ Every transistor row marked "extracted" simulates the top cell (or, for supply r
 noise and the loop, the core) with both mirrors and the swap driver from their extracted
 layouts (capacitance only), the sequencer as the routed kit cells, and every other block from
 its schematic, in ngspice. "Schematic" means the block alone from its schematic. The table
-gives the worst figure over the four corners of run R25 (`.ci/run` in a fresh clone). The datasheet gives each corner and each source. Rows that are not met are
+gives the worst figure over the four corners of run R31 (`.ci/run` in a fresh clone). The datasheet gives each corner and each source. Rows that are not met are
 listed with their reasons in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status | Source |
 |---|---|---|---|---|---|
-| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.22 to +0.21 % | ff_hot, ss_cold | met | extracted |
+| Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.21 to +0.29 % | ff_hot, ss_cold | met | extracted |
 | Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.11 to +0.02 % | ff_hot | met | extracted |
-| Working-electrode supply rejection, 1 Hz to 100 kHz | at least 46 dB | 51.3 dB | ss_cold, +100 nA | met | extracted |
-| Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 10.9 pA | ff_hot | met | extracted |
-| Wake-up to 1 % of the final output from pd falling, both clock phases, OTA offset 0 and +-3 mV | at most 200 us | 160.0 us | ss_cold, -100 nA | met | extracted |
-| Wake-up at ff, 1.98 V, 70 C, high R and C (row of the project's own) | at most 200 us | 145.6 us | ff_hot_high_rc | met | extracted |
-| Working-electrode excursion at the wake-up and power-down edges | within +-20 mV | -0.34 to +0.98 mV | ss_cold, ff_hot | met | extracted |
-| Power-down supply current, reference source and routed sequencer included | at most 20 nA | 3.52 nA (analog 1.83, logic 1.70) | ff_hot | met | extracted |
-| Quiescent power, swap running, reference source included | at most 12 uW | 5.06 uW | tt | met | extracted |
-| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 63.8 deg | tt, 350 nA | met | extracted |
-| Mirrors' regulation-loop phase margin | at least 45 deg | 60.5 deg | ff_hot, 350 nA | met | extracted |
-| Model against transistors, averaged gain at +-100 nA | within +-0.5 % | +0.034 % | ff_hot | met | model and extracted |
+| Gain error at +-100 nA with 80 nA at ibias (ss_cold, ff_hot_high_rc) and 120 nA (ff_hot), nominal devices (rows of the project's own) | within +-1.5 % | -0.10 to +0.03 % | ff_hot, 120 nA | met | extracted |
+| Working-electrode supply rejection, 1 Hz to 100 kHz | at least 46 dB | 52.4 dB | ss_cold | met | extracted |
+| Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 11.3 pA | ff_hot | met | extracted |
+| Wake-up to 1 % of the final output from pd falling, pd released in both clock phases just after and just before an edge, OTA offset 0 and +-3 mV | at most 200 us | 148.5 us | ss_cold | met | extracted |
+| Wake-up at ff, 1.98 V, 70 C, high R and C (row of the project's own) | at most 200 us | 144.4 us | ff_hot_high_rc | met | extracted |
+| Wake-up with 80 nA at ibias (ss_cold, ff_hot_high_rc) and 120 nA (ff_hot) (rows of the project's own) | at most 200 us | 159.3 us | ss_cold, 80 nA | met | extracted |
+| Working-electrode excursion at the wake-up and power-down edges | within +-20 mV | -0.26 to +1.31 mV | ff_hot, ss_cold | met | extracted |
+| Power-down current: what vdd supplies and what the IP draws from vref and out, reference source and routed sequencer included | at most 20 nA | 2.80 nA (analog 1.11, logic 1.70, vref 0.00) | ff_hot | met | extracted |
+| Quiescent power, swap running, reference source included | at most 12 uW | 5.10 uW | tt | met | extracted |
+| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 52.9 deg | ff_hot, 3 nA | met | extracted |
+| Mirrors' regulation-loop phase margin | at least 45 deg | 60.6 deg | ff_hot, 350 nA | met | extracted |
+| Model against transistors, averaged gain at +-100 nA | within +-0.5 % | +0.032 % | ff_hot | met | model and extracted |
+| Model against transistors on 3 mismatch samples at tt (row of the project's own) | within +-0.5 % | -0.38 to +0.22 % | tt | met | model and extracted |
 | Model's own gain error at +-100 nA (row of the project's own) | within +-1.5 % | -0.080 % | ff_hot | met | model |
 | Sequencer bench failures, and unknown outputs after reset | 0 and 0 | 0 and 0 | Icarus | met | RTL in the model, and the routed netlist |
 | Routed sequencer: setup slack (slow), hold slack (fast), violations | at least 0, 0, at most 0 | 18.3 ns, 0.31 ns, 0 | flow | met | routed layout |
 | bias_en delay after pd rises (row of the project's own), 1.62 and 1.98 V | 50 to 250 ns | 94.7 to 145.9 ns | ff_hot, ss_cold | met | schematic |
-| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -7.4 to +6.6 % | ff_hot | missed at ff_hot and ff_hot_high_rc | extracted |
-| Input-referred noise (stretch) | at most 8 pA | 10.9 pA | ff_hot | missed | extracted |
-| Output current at zero cell current (stretch of the project's own) | within +-50 pA | +70.3 pA | ff_hot | missed at ff_hot | extracted |
+| Gain error at +-1 nA, nominal devices (stretch) | within +-5 % | -7.29 to +6.93 % | ff_hot | missed at ff_hot and ff_hot_high_rc | extracted |
+| Input-referred noise (stretch) | at most 8 pA | 11.3 pA | ff_hot | missed | extracted |
+| Output current at zero cell current (stretch of the project's own) | within +-10 pA | +71.1 pA | ff_hot | missed at ff_hot, ff_hot_high_rc and tt | extracted |
+| Worst error over one swap period on a +20 to -20 nA ramp (stretch of the project's own) | at most 0.5 nA | 0.43 nA | ff_hot | met | extracted |
+| Time within 0.3 nA of zero on that ramp, 60 us for an ideal conveyor (stretch of the project's own) | at most 100 us | 60.3 us | ff_hot | met | extracted |
+| Mismatched part: half-period step, in percent of +100 nA, 10 samples (no limit) | none | -6.68 to +4.92 % | ss_cold | printed | extracted |
+| Mismatched part: wake-up of the output averaged over one swap period, 10 samples (no limit) | none | 211.0 to 236.4 us | ss_cold | printed | extracted |
 
-The planted faults were all caught in R25: the half-width pair finger (function_typical
+The planted faults were all caught in R31: the half-width pair finger (function_typical
 +3.76 %), the grounded standing-source stack (the model's gain error -4.6 to -7.9 % at every
 corner), connect at the first clock edge (19 failed checks of the sequencer bench), and the
 exchanged crossbar gates in mirror_n's layout (its LVS).
+
+The mismatched part's raw output steps every half swap period by up to 6.7 % of the input,
+so an ADC behind the conveyor must integrate whole swap periods. Its one-period average
+settles within 1 % 211 to 236 us after the request, about one period after the raw output,
+while the locked wake-up row (nominal devices, raw output with 2 us blanked after each swap
+edge) reads 148.5 us at worst.
 
 Each drawn cell has its own configuration of kind analog, which runs DRC (KLayout and
 Magic), LVS and extraction, and one row on the mirror with the swap driver alone.
 
 | Cell | Size | Area | Copy error at 100 nA, 10 samples, three corners (limit +-1.5 %) | Run |
 |---|---|---|---|---|
-| mirror_p | 43.73 x 42.08 um | 1840 um² | -0.10 to +0.16 %, worst at ss_cold | R25 |
-| mirror_n | 24.16 x 48.67 um | 1176 um² | -0.31 to +0.08 %, worst at ss_cold | R25 |
-| swap_driver | 42.66 x 7.03 um | 300 um² | checked in both configurations | R25 |
+| mirror_p | 43.73 x 42.08 um | 1840 um² | -0.10 to +0.16 %, worst at ss_cold | R31 |
+| mirror_n | 24.16 x 48.67 um | 1176 um² | -0.31 to +0.08 %, worst at ss_cold | R31 |
+| swap_driver | 42.66 x 7.03 um | 300 um² | checked in both configurations | R31 |
 
 ![PMOS mirror](doc/mirror_p.png)
 
@@ -93,6 +106,9 @@ Every transistor bench and each block's own bench ran once outside CI at the cro
 the specification's ranges allow (R14, nominal devices, drawn cells extracted, on the second
 release's core with the benches driving its enables), and the fourth corner runs in CI. Every binding row is met at each of them. The quiescent and
 power-down rows, whose limits hold at tt and at ff_hot, are printed here for reference.
+These crossings were not run again on the class-AB followers of this step (R31 runs the four
+corners of the configuration only), so the table below describes the second release's
+circuit.
 
 | Crossing | Gain error at +-100 nA | Supply rejection | Noise | Wake-up | Excursion | Loop margin | Mirror loop margin | Power-down current | Quiescent power | Offset |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -148,6 +164,10 @@ The runs that the figures in this repository name:
 | R27 | `signoff sim` of the excursion bench (wake-up and power-down of the top cell with the routed sequencer) and the enable delay's bench at the four crossings of R14, nominal devices, on commit dc451a6: excursion within -0.27 and +0.96 mV, enable delay 75.8 to 145.9 ns | corner crossings |
 | R28 | `.ci/run` in a fresh clone of commit b964a88 (documents, the list of open items, a Makefile comment and the enable delay bench's hand-run lines changed since R25) beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 336 tests passed, every conveyor and mirror figure equal to R25's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 18 min 46 s on 8 cores | closing check |
 | R29 | `.ci/run` in a fresh clone of commit 6d74b98 (documents, a Makefile comment and two reason texts in the enable delay's schematic changed since R28) the same way, on an otherwise idle machine: 336 tests passed, every figure equal to R25's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 18 min 26 s on 8 cores | closing check |
+| R30 | `signoff sim signoff/conveyor.toml BENCH --corner C --samples 0` on single benches at one to four corners, in scratch folders, on the working copies after commit 5cd6290 (the class-AB follower and its drafts, the swap driver with identical final stages, the new benches), on HEAD's circuit for the baselines, and scratch decks of the follower and bias alone and of the extracted mirrors with held phases or dummy switches | design notes, design review, `signoff/pending` |
+| R31 | `.ci/run` in a fresh clone of commit b03e3a6 beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 357 tests passed; `SIGNOFF PASS` on the conveyor (25 of 25 rows, all three circuit and logic faults caught), on mirror_n (its layout fault caught by LVS) and on mirror_p; 18 min 49 s on 8 cores | results, datasheet, design review |
+| R32 | `make sweep` and `make cv` side by side on the working copy of commit b03e3a6, whose circuits and benches are those of R31: `doc/gain_sweep.png`, `doc/gain_sweep.csv`, `doc/cv.png`, `doc/cv_crossing.csv` | datasheet |
+| R33 | `make gain` in a fresh clone of commit b03e3a6 with an empty HOME, which builds the netlists, layouts and sequencer flow first: exit 0, 1 min 47 s | design review |
 
 ## Running it
 
@@ -165,9 +185,12 @@ On a fresh machine with the tools below, from the project's root:
 | `make electrode-range` | the wake-up and loop benches over a grid of Cdl and Rs, `doc/electrode_range.csv` (over an hour on two cores, R26) |
 | `make test` | the tests: the pytest suite, then `signoff run` on each configuration in `signoff/` (the conveyor, mirror_n and mirror_p) |
 
-Run R28, the whole `.ci/run` in a fresh clone on an otherwise idle machine, took 18 min 46 s
-on 8 cores (118 min of CPU). R25 took 22 min 47 s with two other simulations beside it. One gain run at ff_hot
-takes about 24 s of CPU at reltol 1e-4 (R21), against 40 s allowed.
+Run R31, the whole `.ci/run` in a fresh clone on an otherwise idle machine, took 18 min 49 s
+on 8 cores (123 min of CPU, against 240 min for 30 minutes on 8 cores), of which signoff's
+transistor rows took 14.5 min. One gain run of the class-AB circuit at ff_hot takes about
+20 s of CPU at reltol 1e-4 (R30), against 40 s allowed. The wake-up bench is the largest
+single cost: each of its 16 runs holds 12 transients (four release times, three OTA offsets)
+and takes about 110 s of CPU (R30).
 
 `make test` needs `signoff`, the project's sign-off command, which is installed on the
 project's machines and is not part of this repository. Its last line is the verdict, and only
@@ -210,5 +233,7 @@ supply rejection, noise and loop benches drive it with static enables.
 | `signoff/` | the conveyor's configuration with its locked limits, one configuration of kind analog for each drawn mirror, and the list of open items |
 | `doc/` | the datasheet, the design review table, the design notes, the plots and the layout pictures |
 
-Each block bench in `benches/blocks/` runs by hand after `make netlists`, from its folder:
-`ngspice -b ota.sp` (or `bias_follower.sp`, `mirrors.sp`, `enable_delay.sp`).
+Each block bench in `benches/blocks/` but the enable delay's runs by hand after
+`make netlists`, from its folder: `ngspice -b ota.sp` (or `bias_follower.sp`, `mirrors.sp`).
+The enable delay's bench is a sign-off deck, which takes its models, supply and temperature
+from signoff: `signoff sim signoff/conveyor.toml enable_delay --corner tt`.
