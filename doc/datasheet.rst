@@ -310,7 +310,7 @@ Wake-up
 .. image:: wakeup_tt.png
 
 The output current at +-100 nA at tt from ``pd`` falling at 50.5 us, just after a clock edge,
-with no OTA offset, on transistors with the mirrors extracted, from ``make curves`` (R19). The electrode is connected at the second edge
+with no OTA offset, on transistors with the mirrors extracted, from ``make curves`` (R19, on the third release's class-B followers). The electrode is connected at the second edge
 and the output settles within 1 % 112 us (+100 nA) and 134 us (-100 nA) after the request.
 The spikes are the swap edges.
 
@@ -320,7 +320,7 @@ Supply rejection
 .. image:: psrr_tt.png
 
 The working electrode's rejection of ripple on ``vdd`` from 1 Hz to 100 kHz at tt, on
-transistors with the mirrors extracted, from ``make curves`` (R19). The worst point is at 1 Hz.
+transistors with the mirrors extracted, from ``make curves`` (R19, on the third release's class-B followers). The worst point is at 1 Hz.
 
 Noise
 ^^^^^
@@ -328,7 +328,7 @@ Noise
 .. image:: noise_tt.png
 
 The input-referred current noise density at 10 nA at tt in both swap states, on transistors
-with the mirrors extracted, from ``make curves`` (R19), estimated from .noise. It integrates to 9.96 pA from 1 Hz to 1 kHz.
+with the mirrors extracted, from ``make curves`` (R19, on the third release's class-B followers), estimated from .noise. It integrates to 9.96 pA from 1 Hz to 1 kHz.
 
 Layout
 ^^^^^^
