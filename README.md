@@ -168,6 +168,7 @@ The runs that the figures in this repository name:
 | R31 | `.ci/run` in a fresh clone of commit b03e3a6 beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 357 tests passed; `SIGNOFF PASS` on the conveyor (25 of 25 rows, all three circuit and logic faults caught), on mirror_n (its layout fault caught by LVS) and on mirror_p; 18 min 49 s on 8 cores | results, datasheet, design review |
 | R32 | `make sweep` and `make cv` side by side on the working copy of commit b03e3a6, whose circuits and benches are those of R31: `doc/gain_sweep.png`, `doc/gain_sweep.csv`, `doc/cv.png`, `doc/cv_crossing.csv` | datasheet |
 | R33 | `make gain` in a fresh clone of commit b03e3a6 with an empty HOME, which builds the netlists, layouts and sequencer flow first: exit 0, 1 min 47 s | design review |
+| R34 | `.ci/run` in a fresh clone of commit f25d42c (documents, the list of open items and the model's records changed since R31) beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 357 tests passed, every figure equal to R31's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 19 min 7 s on 8 cores | closing check |
 
 ## Running it
 
