@@ -80,6 +80,10 @@ The planted faults were all caught in R31: the half-width pair finger (function_
 corner), connect at the first clock edge (19 failed checks of the sequencer bench), and the
 exchanged crossbar gates in mirror_n's layout (its LVS).
 
+The quiescent power row counts what `vdd` supplies alone. What the IP draws from `vref` while
+awake (the standing source's two replica currents, about 20 nA into the pin and about 20 nA
+out of it) is not yet counted in that figure and was not measured in this step.
+
 The mismatched part's raw output steps every half swap period by up to 6.7 % of the input,
 so an ADC behind the conveyor must integrate whole swap periods. Its one-period average
 settles within 1 % 211 to 236 us after the request, about one period after the raw output,
