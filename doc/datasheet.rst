@@ -20,7 +20,7 @@ through the PMOS follower into the NMOS mirror's input. Both mirrors are regulat
 unity ratio, and their outputs meet at ``out``.
 
 The followers work in class AB. A replica stack between their gates holds a quiescent current
-of 2 to 6 nA through both (2.8 nA at tt), so the loop keeps its gain where the cell current
+of 2 to 6 nA through both (2.8 nA at tt, R30), so the loop keeps its gain where the cell current
 changes sign. A standing current of a few nA also runs from the PMOS mirror's input to the
 NMOS mirror's input, so that the idle mirror never turns off at large currents, where the
 idle follower carries almost nothing. Both currents flow through both mirrors and cancel at

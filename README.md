@@ -5,7 +5,7 @@ holds the working electrode (`we`) at half supply (`vref`) and copies the sensor
 current, sourced or sunk, to a high-impedance output (`out`) for an on-chip ADC, with no
 DC offset current added. A folded-cascode OTA drives an NMOS and a PMOS source follower in
 its feedback loop, and two regulated-cascode mirrors copy the follower currents to the
-output. The followers work in class AB: a replica stack between their gates holds 2 to 6 nA
+output. The followers work in class AB: a replica stack between their gates holds 2 to 6 nA (R30)
 through both, so the loop keeps its gain where the cell current changes sign. A standing
 current of a few nA also leaves the PMOS mirror's input and enters the NMOS mirror's input
 through one floating stack, so the idle mirror never turns off at large currents. Both
