@@ -55,8 +55,8 @@ vref        analog in    working-electrode potential, vdd/2, from the system ref
 we          analog       working electrode
 out         analog out   output current, +I or -I, held between 0.5 and 1.1 V by the ADC
 ibias       analog in    100 nA into the pin from a PMOS current source on vdd
-swap_clk    digital in   10 kHz, 50 % duty
-pd          digital in   power-down, asserted high
+swap_clk    digital in   10 kHz, 50 % duty, edges of 2 ns or faster
+pd          digital in   power-down, asserted high, edges of 2 ns or faster
 =========== ============ ===================================================================
 
 Operating conditions
@@ -71,7 +71,8 @@ Cell current                             -350 to +350 nA         positive out of
 Output voltage                           0.5 to 1.1 V            held by the ADC's input
 Reference current at ``ibias``           100 nA
 Swap clock                               10 kHz, 50 % duty       running while awake
-Electrode                                see Electrode range
+Electrode                                see Electrode range     Rs 1 kOhm for the supply
+                                                                 rejection
 ======================================== ======================= ==========================
 
 Results
@@ -117,7 +118,7 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - -0.10 to +0.03 %
      - -0.09 to +0.01 %
      - extracted
-   * - Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA
+   * - Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA, Rs 1 kOhm, Cdl 1 nF (lower, close to the limit, at +350 nA: 46.2 dB at ss_cold, at DC, R36)
      - at least 46 dB
      - 53.4 dB
      - 52.4 dB
@@ -166,7 +167,7 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - 
      - 
      - extracted
-   * - Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection
+   * - Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm at Cdl 1 nF, and before connection
      - at least 45 deg
      - 54.9 deg
      - 59.8 deg
@@ -361,7 +362,12 @@ power figures above.
 
 ``swap_clk`` must run at 10 kHz with 50 % duty while the IP wakes and works. The swap follows
 the clock's level, so one swap period is one clock period, and the averaged gain holds over
-whole periods. The benches drive it with 2 ns edges through 500 Ohm.
+whole periods. Both ``swap_clk`` and ``pd`` need edges of 2 ns or faster, as the benches
+drive them (through 500 Ohm). With slower edges the swap can start together with the
+connection. In the top cell on transistors, with ``pd`` released just after a rising clock
+edge and 100 nA in the cell, the first swap edge came 199.5 us after ``pd`` fell with edges of
+2, 5 and 10 ns, but with edges of 20, 50, 100 and 200 ns ``swap`` rose together with
+``connect``, 99.5 us after ``pd`` fell, at ss_cold and at ff_hot (R36).
 
 ``out`` must be held between 0.5 and 1.1 V, for example by the ADC's input. The ADC must
 integrate over whole clock periods. On a real part the critical pairs' mismatch makes the raw
@@ -399,36 +405,49 @@ bias off after ``pd`` rises         94.7 to 145.9 ns        enable delay bench, 
 Electrode range
 ---------------
 
-The wake-up and loop figures of the results table hold with the bench's Randles cell (Rs 1 kOhm, Cdl 1 nF,
-Rct = 100 mV over the cell current) and the loop's Rs of 100 Ohm to 10 kOhm. Cdl sets both the
-loop's zero with R_iso and the time that the cell current takes to move from the hold path to
-the conveyor at connection, so the rows hold only over a band of Cdl. The band was measured by
-``make electrode-range`` (R26) on the third release's circuit, before the followers worked
-in class AB, and was not run again on this circuit, whose loop margin at 3 nA is about 10
-degrees lower (R31). It runs the wake-up bench at tt and ss_cold and the loop
-bench at tt, ss_cold and ff_hot over a grid of Cdl and Rs on transistors with nominal devices
-and the mirrors extracted, and writes
-``doc/electrode_range.csv``.
+The wake-up and loop figures of the results table hold with the bench's Randles cell (Rs 1 kOhm,
+Cdl 1 nF, Rct = 100 mV over the cell current), and the loop's also with Rs of 100 Ohm and
+10 kOhm at Cdl 1 nF. Cdl sets both the loop's zero with R_iso and the time that the cell
+current takes to move from the hold path to the conveyor at connection, so the rows hold only
+over a band of Cdl.
 
-Both rows hold for Cdl 0.5 to 1 nF with Rs from 100 Ohm to 10 kOhm, and over a wider band
-where Rs is lower.
+On this circuit the loop row holds at Cdl 1 nF and fails below it. At 0.5 nF with Rs 100 Ohm
+or 1 kOhm, and at 0.2 nF with Rs 10 kOhm, the phase margin falls under 45 degrees at the
+smallest cell current (R36, the core as in the loop bench, cell currents from -350 to
++350 nA):
 
-========== ===================== ========================================================
-Rs         Cdl for both rows     Edge
-========== ===================== ========================================================
-100 Ohm    0.5 to 2 nF           loop 50.1 deg at 0.5 nF (39.8 deg at 0.3 nF), wake-up
-                                 197.7 us at 2 nF
-1 kOhm     0.5 to 1.5 nF         loop 53.9 deg at 0.5 nF (43.0 deg at 0.3 nF), wake-up
-                                 172.0 us at 1.5 nF (209.0 us at 2 nF)
-10 kOhm    0.2 to 1 nF           loop 53.7 deg at 0.2 nF (39.8 deg at 0.1 nF), wake-up
-                                 193.5 us at 1 nF (242.4 us at 1.5 nF)
-========== ===================== ========================================================
+================================ ================ ================ ===================
+Electrode                        tt               ff_hot           Worst at
+================================ ================ ================ ===================
+Cdl 0.5 nF, Rs 100 Ohm           40.5 deg         38.3 deg         +-10 pA
+Cdl 0.5 nF, Rs 1 kOhm            43.1 deg         41.9 deg         +-10 pA
+Cdl 0.2 nF, Rs 10 kOhm           44.3 deg         49.0 deg         +-10 pA
+================================ ================ ================ ===================
 
-Below the band the loop margin falls under 45 degrees at ff_hot near -10 nA, because the zero
-that R_iso and Rs make with Cdl moves above the OTA's pole. Above it the wake-up at ss_cold
-passes 200 us, because the cell current takes longer to move from the hold path to the
-conveyor at connection. The mirrors' loop margin (60.5 degrees) and the pre-connect margin
-(85.7 degrees) do not depend on Cdl.
+Below 1 nF the zero that R_iso and Rs make with Cdl moves up towards the loop's crossover
+and restores less phase. The mirrors' loop margin and the pre-connect margin do not depend on
+Cdl. Above the band the wake-up at ss_cold passes 200 us, because the cell current takes
+longer to move from the hold path to the conveyor at connection.
+
+``make electrode-range`` runs the wake-up bench at tt and ss_cold and the loop bench at tt,
+ss_cold and ff_hot over a grid of Cdl and Rs and writes ``doc/electrode_range.csv``. It was
+last run on the third release's class-B followers (R26), so its loop column does not hold for
+this circuit. Its wake-up edges at ss_cold were:
+
+========== ======================== ============================================
+Rs         Largest Cdl for wake-up  Wake-up at ss_cold, third release (R26)
+========== ======================== ============================================
+100 Ohm    2 nF                     197.7 us
+1 kOhm     1.5 nF                   172.0 us (209.0 us at 2 nF)
+10 kOhm    1 nF                     193.5 us (242.4 us at 1.5 nF)
+========== ======================== ============================================
+
+On this circuit the wake-up at ss_cold is still within 200 us with Rs 10 kOhm at 1 nF and
+with Rs 100 Ohm at 2 nF (R36). The 1.5 nF edge with Rs 1 kOhm was not run again.
+
+The supply-rejection row needs Rs 1 kOhm. With Rs 10 kOhm at Cdl 1 nF (+100 nA, ``swap``
+low) the ripple at ``we`` is worst near 100 kHz, and the rejection reads 45.3 dB at tt and
+45.8 dB at ss_cold (46.5 dB at ff_hot), below 46 dB (R36).
 
 Known limits
 ------------

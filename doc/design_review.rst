@@ -335,3 +335,9 @@ Cases from a reading of the third release
        stronger per um than W = 4, so MFT copies about 0.7 of the floor), R_iso reads
        5.5 kOhm, and the enable delay bench lost its own library and supply lines.
      - Read in the sources.
+   * - RC11
+     - moderate
+     - The datasheet gave the third release's loop band, no Rs or cell current for the supply
+       rejection, and no edge time for ``swap_clk`` and ``pd``.
+     - Each stated as measured on this circuit (R36).
+     - Read in the datasheet and README.

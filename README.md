@@ -51,7 +51,7 @@ listed with their reasons in `signoff/pending`.
 | Gain error at +-100 nA, 8 whole swap periods, 10 mismatch samples, out at 0.5 and 1.1 V | within +-1.5 % | -0.21 to +0.29 % | ff_hot, ss_cold | met | extracted |
 | Gain error at +-100 nA, nominal devices (function rows) | within +-1.5 % | -0.11 to +0.02 % | ff_hot | met | extracted |
 | Gain error at +-100 nA with 80 nA at ibias (ss_cold, ff_hot_high_rc) and 120 nA (ff_hot), nominal devices (rows of the project's own) | within +-1.5 % | -0.10 to +0.03 % | ff_hot, 120 nA | met | extracted |
-| Working-electrode supply rejection, 1 Hz to 100 kHz | at least 46 dB | 52.4 dB | ss_cold | met | extracted |
+| Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA with Rs 1 kOhm (lower, close to the limit, at +350 nA, and below it with Rs 10 kOhm, see the datasheet) | at least 46 dB | 52.4 dB | ss_cold | met | extracted |
 | Input-referred noise, 1 Hz to 1 kHz at 10 nA, estimated from .noise in both swap states | at most 20 pA | 11.3 pA | ff_hot | met | extracted |
 | Wake-up to 1 % of the final output from pd falling, pd released in both clock phases just after and just before an edge, OTA offset 0 and +-3 mV | at most 200 us | 148.5 us | ss_cold | met | extracted |
 | Wake-up at ff, 1.98 V, 70 C, high R and C (row of the project's own) | at most 200 us | 144.4 us | ff_hot_high_rc | met | extracted |
@@ -59,7 +59,7 @@ listed with their reasons in `signoff/pending`.
 | Working-electrode excursion at the wake-up and power-down edges | within +-20 mV | -0.26 to +1.31 mV | ff_hot, ss_cold | met | extracted |
 | Power-down current: what vdd supplies and what the IP draws from vref and out, reference source and routed sequencer included | at most 20 nA | 2.80 nA (analog 1.11, logic 1.70, vref 0.00) | ff_hot | met | extracted |
 | Quiescent power, swap running, reference source included | at most 12 uW | 5.10 uW | tt | met | extracted |
-| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm, and before connection | at least 45 deg | 52.9 deg | ff_hot, 3 nA | met | extracted |
+| Loop phase margin, +-10 pA to +-350 nA, Rs 100 Ohm to 10 kOhm at Cdl 1 nF (below 45 deg at lower Cdl, see the datasheet), and before connection | at least 45 deg | 52.9 deg | ff_hot, 3 nA | met | extracted |
 | Mirrors' regulation-loop phase margin | at least 45 deg | 60.6 deg | ff_hot, 350 nA | met | extracted |
 | Model against transistors, averaged gain at +-100 nA | within +-0.5 % | +0.032 % | ff_hot | met | model and extracted |
 | Model against transistors on 3 mismatch samples at tt (row of the project's own) | within +-0.5 % | -0.38 to +0.22 % | tt | met | model and extracted |
@@ -173,6 +173,8 @@ The runs that the figures in this repository name:
 | R32 | `make sweep` and `make cv` side by side on the working copy of commit b03e3a6, whose circuits and benches are those of R31: `doc/gain_sweep.png`, `doc/gain_sweep.csv`, `doc/cv.png`, `doc/cv_crossing.csv` | datasheet |
 | R33 | `make gain` in a fresh clone of commit b03e3a6 with an empty HOME, which builds the netlists, layouts and sequencer flow first: exit 0, 1 min 47 s | design review |
 | R34 | `.ci/run` in a fresh clone of commit f25d42c (documents, the list of open items and the model's records changed since R31) beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 357 tests passed, every figure equal to R31's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 19 min 7 s on 8 cores | closing check |
+| R35 | `.ci/run` in a fresh clone of commit 6048cea (documents only changed since R34) beside a read-only copy of the shared folder, with an empty HOME: 357 tests passed, every figure equal to R31's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 20 min 23 s on 8 cores | closing check |
+| R36 | simulations of the circuit of commit 6048cea, reported with the request to correct the electrode range, the supply rejection's conditions and the edge times, and not run again for that correction: the loop of the core at Cdl 0.5 nF (Rs 100 Ohm and 1 kOhm) and 0.2 nF (Rs 10 kOhm), -350 to +350 nA, at tt and ff_hot; the supply rejection with Rs 10 kOhm at +100 nA (tt, ss_cold, ff_hot) and with Rs 1 kOhm at +350 nA (ss_cold); the wake-up at ss_cold with Rs 10 kOhm at 1 nF and Rs 100 Ohm at 2 nF; the top cell's first swap edge with `swap_clk` and `pd` edges of 2 to 200 ns (ss_cold, ff_hot) | datasheet, README |
 
 ## Running it
 
@@ -187,7 +189,7 @@ On a fresh machine with the tools below, from the project's root:
 | `make curves` | runs the supply rejection, noise and wake-up benches at tt and writes `doc/psrr_tt.png`, `doc/noise_tt.png` and `doc/wakeup_tt.png` |
 | `make sweep` | the model's gain error from 10 pA to 350 nA with the transistors' figures at 1, 10, 100 and 350 nA, `doc/gain_sweep.png` and `doc/gain_sweep.csv` |
 | `make cv` | the model's cyclic-voltammetry record and its crossing against the transistors' crossing bench, `doc/cv.png` and `doc/cv_crossing.csv` |
-| `make electrode-range` | the wake-up and loop benches over a grid of Cdl and Rs, `doc/electrode_range.csv` (over an hour on two cores, R26) |
+| `make electrode-range` | the wake-up and loop benches over a grid of Cdl and Rs, `doc/electrode_range.csv` (over an hour on two cores, R26, last run on the third release's circuit) |
 | `make test` | the tests: the pytest suite, then `signoff run` on each configuration in `signoff/` (the conveyor, mirror_n and mirror_p) |
 
 Run R31, the whole `.ci/run` in a fresh clone on an otherwise idle machine, took 18 min 49 s
@@ -214,8 +216,8 @@ Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, by def
 | we | analog | working electrode |
 | out | analog out | output current, held between 0.5 and 1.1 V by the ADC |
 | ibias | analog in | 100 nA into the pin from the platform's PMOS source; the path opens in power-down |
-| swap_clk | digital in | 10 kHz, 50 % duty, running while the IP wakes and works |
-| pd | digital in | power-down, asserted high; power-down needs no clock |
+| swap_clk | digital in | 10 kHz, 50 % duty, edges of 2 ns or faster, running while the IP wakes and works |
+| pd | digital in | power-down, asserted high, edges of 2 ns or faster; power-down needs no clock |
 
 `conveyor_open` is the same cell with the OTA's reference brought out as a ninth pin
 (`ota_ref`), which the wake-up bench moves to stand for the OTA's offset. The core
