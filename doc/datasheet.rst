@@ -118,7 +118,7 @@ loads. The supply rejection, noise and loop benches run the core with static ena
      - -0.10 to +0.03 %
      - -0.09 to +0.01 %
      - extracted
-   * - Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA, Rs 1 kOhm, Cdl 1 nF (lower, close to the limit, at +350 nA: 46.2 dB at ss_cold, at DC, R36)
+   * - Working-electrode supply rejection, 1 Hz to 100 kHz, at +-100 nA and 10 nA, Rs 1 kOhm, Cdl 1 nF (lower, close to the limit, at +350 nA: 46.2 dB at ss_cold, at DC, R36 on transistors, mirrors' source not recorded)
      - at least 46 dB
      - 53.4 dB
      - 52.4 dB
@@ -367,7 +367,8 @@ drive them (through 500 Ohm). With slower edges the swap can start together with
 connection. In the top cell on transistors, with ``pd`` released just after a rising clock
 edge and 100 nA in the cell, the first swap edge came 199.5 us after ``pd`` fell with edges of
 2, 5 and 10 ns, but with edges of 20, 50, 100 and 200 ns ``swap`` rose together with
-``connect``, 99.5 us after ``pd`` fell, at ss_cold and at ff_hot (R36).
+``connect``, 99.5 us after ``pd`` fell, at ss_cold and at ff_hot (R36, whose report does not
+say whether the mirrors were extracted).
 
 ``out`` must be held between 0.5 and 1.1 V, for example by the ADC's input. The ADC must
 integrate over whole clock periods. On a real part the critical pairs' mismatch makes the raw
@@ -411,10 +412,12 @@ Cdl 1 nF, Rct = 100 mV over the cell current), and the loop's also with Rs of 10
 current takes to move from the hold path to the conveyor at connection, so the rows hold only
 over a band of Cdl.
 
-On this circuit the loop row holds at Cdl 1 nF and fails below it. At 0.5 nF with Rs 100 Ohm
-or 1 kOhm, and at 0.2 nF with Rs 10 kOhm, the phase margin falls under 45 degrees at the
-smallest cell current (R36, the core as in the loop bench, cell currents from -350 to
-+350 nA):
+On this circuit the loop row holds at Cdl 1 nF at every corner (R31) and at 2 nF at ff_hot,
+where its worst margin is 61.6 degrees and the mirrors' 60.6 degrees (R38, extracted). Above
+1 nF the other corners were not run. Below 1 nF the row fails. At 0.5 nF with Rs 100 Ohm or
+1 kOhm, and at 0.2 nF with Rs 10 kOhm, the phase margin falls under 45 degrees at the
+smallest cell current (R36, the core as in the loop bench on transistors, cell currents from
+-350 to +350 nA, with no record of whether the mirrors were extracted):
 
 ================================ ================ ================ ===================
 Electrode                        tt               ff_hot           Worst at
@@ -447,7 +450,8 @@ with Rs 100 Ohm at 2 nF (R36). The 1.5 nF edge with Rs 1 kOhm was not run again.
 
 The supply-rejection row needs Rs 1 kOhm. With Rs 10 kOhm at Cdl 1 nF (+100 nA, ``swap``
 low) the ripple at ``we`` is worst near 100 kHz, and the rejection reads 45.3 dB at tt and
-45.8 dB at ss_cold (46.5 dB at ff_hot), below 46 dB (R36).
+45.8 dB at ss_cold (46.5 dB at ff_hot), below 46 dB (R36 on transistors, whose report does
+not say whether the mirrors were extracted).
 
 Known limits
 ------------

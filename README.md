@@ -174,7 +174,9 @@ The runs that the figures in this repository name:
 | R33 | `make gain` in a fresh clone of commit b03e3a6 with an empty HOME, which builds the netlists, layouts and sequencer flow first: exit 0, 1 min 47 s | design review |
 | R34 | `.ci/run` in a fresh clone of commit f25d42c (documents, the list of open items and the model's records changed since R31) beside a read-only copy of the shared folder, with an empty HOME, on an otherwise idle machine: 357 tests passed, every figure equal to R31's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 19 min 7 s on 8 cores | closing check |
 | R35 | `.ci/run` in a fresh clone of commit 6048cea (documents only changed since R34) beside a read-only copy of the shared folder, with an empty HOME: 357 tests passed, every figure equal to R31's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 20 min 23 s on 8 cores | closing check |
-| R36 | simulations of the circuit of commit 6048cea, reported with the request to correct the electrode range, the supply rejection's conditions and the edge times, and not run again for that correction: the loop of the core at Cdl 0.5 nF (Rs 100 Ohm and 1 kOhm) and 0.2 nF (Rs 10 kOhm), -350 to +350 nA, at tt and ff_hot; the supply rejection with Rs 10 kOhm at +100 nA (tt, ss_cold, ff_hot) and with Rs 1 kOhm at +350 nA (ss_cold); the wake-up at ss_cold with Rs 10 kOhm at 1 nF and Rs 100 Ohm at 2 nF; the top cell's first swap edge with `swap_clk` and `pd` edges of 2 to 200 ns (ss_cold, ff_hot) | datasheet, README |
+| R36 | simulations of the circuit of commit 6048cea, reported with the request to correct the electrode range, the supply rejection's conditions and the edge times, and not run again for that correction: the loop of the core at Cdl 0.5 nF (Rs 100 Ohm and 1 kOhm) and 0.2 nF (Rs 10 kOhm), -350 to +350 nA, at tt and ff_hot; the supply rejection with Rs 10 kOhm at +100 nA (tt, ss_cold, ff_hot) and with Rs 1 kOhm at +350 nA (ss_cold); the wake-up at ss_cold with Rs 10 kOhm at 1 nF and Rs 100 Ohm at 2 nF; the top cell's first swap edge with `swap_clk` and `pd` edges of 2 to 200 ns (ss_cold, ff_hot); on transistors, and the report does not say whether the mirrors were extracted | datasheet, README |
+| R37 | `.ci/run` in a fresh clone of commit ea1c014 (documents only changed since R35) beside the shared folder, with an empty HOME: 357 tests passed, every stretch figure equal to R31's, `SIGNOFF PASS` on all three configurations with all four planted faults caught, 21 min 47 s on 8 cores | closing check |
+| R38 | `signoff sim signoff/conveyor.toml loop --corner ff_hot --samples 0 --at cdl=2e-9` on commit ea1c014, mirrors and swap driver extracted: main loop 61.6 deg worst over the three Rs, the twelve currents and the pre-connect state, mirrors' loops 60.6 deg, 18 s | datasheet |
 
 ## Running it
 
